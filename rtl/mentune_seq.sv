@@ -11,9 +11,10 @@
 `timescale 1ns/1ps
 
 module mentune_seq #(
-    parameter int N_BIAS = 20,  // cycles from bias_en rising to cm_hold falling (1.0 us)
-    parameter int N_CM   = 14,  // cycles from cm_hold falling to ready rising (0.7 us: VTUNE recovers
-                                // from the kick of the CM release within 1 mV, wakeup bench)
+    parameter int N_BIAS = 16,  // cycles from bias_en rising to cm_hold falling (0.8 us)
+    parameter int N_CM   = 11,  // cycles from cm_hold falling to ready rising (0.55 us): ready about
+                                // 1.48 us after en, 1.2 times the slowest settling of VTUNE to 1 mV
+                                // over the corners and crossings (1.21 us at ff_highrc_lv, wakeup)
     parameter int N_OFF  = 4    // minimum cycles that bias_en stays low
 ) (
     input  logic clk,

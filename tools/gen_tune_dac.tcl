@@ -1,196 +1,372 @@
 #!/usr/bin/env tclsh
-# gen_tune_dac.tcl: writes xschem/tune_dac.sch, the tuning-voltage generator of Mentune.
+# ==================================================================================================
+# gen_tune_dac.tcl: types out xschem/tune_dac.sch, the VTUNE generator
+# ==================================================================================================
 #   tclsh tools/gen_tune_dac.tcl [OUTPUT]      (default: xschem/tune_dac.sch beside this folder)
-# The string and the transmission-gate tree are regular, so they are typed out by this script; the
-# reason for each size is a comment here and is written as a T {...} text beside the device.
 #
-# Circuit (ports VDD VSS ITUNE VCM TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 EN VTUNE):
-#   ITUNE (sourced by bias_dist) -> MSW (PMOS, on while EN is high) -> tap 31 ... string ... tap 0
-#   -> base resistor -> Q; MT (diode, gate = drain = Q) -> SR; SR is the source of the replica input
-#   device MR1 (gate VCM, drain VDD) and the drain of the four replica degeneration units MRD1..4
-#   (gate VTUNE). So VTUNE - Vt - V(SR) = ITUNE x R(tap..Q) + F with F = Vgs_T - Vt_deg, and V(SR)
-#   sits at the gm_cells' degeneration drain voltage Vs: the overdrive of every degeneration device
-#   is ITUNE x R_tap plus F, MT's Vov and body effect, which is sized to scale as ITUNE x R does
-#   (1/(mu R)), so fc follows 1/(R C).
-#   A 5-level tree of transmission gates picks one of the 32 taps (level 1 by TUNE0, the LSB).
-#   EN low: MSW cuts the string from ITUNE, MPQ pulls Q (and so every tap and tree node) to VSS,
-#   MPV pulls VTUNE to VSS (the replica then carries no current), no gate floats.
+# ITUNE is steered by a one-hot switch into tap k of a tapered res_high_po string and flows down
+# through the segments below it, the base resistor and the threshold diode MT into the replica
+# half-cell's source node SR. Tap k is sensed through its own transmission gate (no current, so
+# no drop) and buffered onto VTUNE. Then VTUNE - Vt - V(SR) = ITUNE x R_k + F, where F is MT's
+# overdrive plus its body effect, and V(SR) is the cells' source voltage Vs.
 
 set here [file dirname [file normalize [info script]]]
-set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. xschem tune_dac.sch]}]
+set output_file [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. xschem tune_dac.sch]}]
 
-# ---- the string ---------------------------------------------------------------------------------
-# Each tap step is a pair of res_high_po_1p41 in parallel, body to VSS. A pair, because the lowest
-# step (0.67 kohm) is less than one 2-square resistor of any kit width once its head resistance is
-# counted; 1.41 um wide, because a 2.85 um string had four times the poly area, and its capacitance
-# to substrate (charged by ITUNE alone at power-up) made VTUNE settle about 0.1 us later at ss_cold.
-# Simulated model (libs.tech/combined, tt, 27 C) of one res_high_po of width w = 1.41 um:
-#   R = 345.83 / (weff + 0.1558) + 325 x (L + 0.247) / weff x (1 + tc1 (T - 30) + tc2 (T - 30)^2),
-#   weff = w - 0.001 um, tc1 = 0.514e-3, tc2 = 0.122e-5 (head resistance has no tempco).
-# L of each resistor is solved from that, so the values below are resistances at tt, 27 C.
-set rw    1p41
-set weff  1.409
-set rhead [expr {345.8312 / ($weff + 0.1558)}]
-set rsq   [expr {325.0 / $weff * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * 9)}]
-proc lres {r} { ;# L (um) of one res_high_po_1p41 of r ohm at tt, 27 C
+# ==================================================================================================
+# gm_cell half-circuit and replica
+# ==================================================================================================
+# Keep these equal to gm_cell's half-circuit (input device, degeneration unit, units per side,
+# current per side at the typical VTUNE of tt). The replica is that half-circuit scaled to
+# replica_units units.
+set cell_in_w      64
+set cell_in_l      2
+set cell_in_nf     8
+set cell_unit_w    1.7
+set cell_unit_l    3
+set cell_units     8
+set cell_i_side    123.5e-6
+set replica_units  4
+set itune_tt       10e-6
+
+# ITUNE also flows into SR, so MR1 carries only the rest of the replica's share at the cells'
+# current density.
+set replica_i  [expr {$cell_i_side * $replica_units / $cell_units}]
+set mr1_w      [format %.1f [expr {$cell_in_w * ($replica_i - $itune_tt) / $cell_i_side}]]
+set mr1_nf     [expr {max(1, int(round($cell_in_nf * $mr1_w / $cell_in_w)))}]
+
+# threshold diode MT, in fingers of the unit's geometry
+set mt_nf      6
+set mt_w       [format %.2f [expr {$mt_nf * $cell_unit_w}]]
+set mt_l       $cell_unit_l
+
+# ==================================================================================================
+# String
+# ==================================================================================================
+# One res_high_po_1p41 per step, body to VSS. Model of one resistor at tt, 27 C:
+#   R = 345.83 / (weff + 0.1558) + 325 (L + 0.247) / weff (1 + tc1 (T - 30) + tc2 (T - 30)^2)
+# with weff = w - 0.001 um, tc1 = 0.514e-3, tc2 = 0.122e-5 (the head term has no tempco).
+set res_w    1p41
+set weff     1.409
+set rhead    [expr {345.8312 / ($weff + 0.1558)}]
+set rsq      [expr {325.0 / $weff * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * 9)}]
+proc length_of {r} {
   format %.2f [expr {($r - $::rhead) / $::rsq - 0.247}]
 }
-# Target overdrive ov_k = OV0 x RATIO^k at code k, ITUNE = 10 uA, tt: 0.24 V (code 0) to 0.548 V
-# (code 31), 2.7 % a code. Tap k sits R_k = R_base + step_0 + ... + step_(k-1) above Q, and
-# ov_k = ITUNE x R_k + F_k, where F_k = V(Q) - V(SR) - Vt_deg is the fixed part (MT's Vov plus its
-# body effect), measured at each code at tt (DC, benches/tune_dac_dc.tcl's circuit): 0.179 V at
-# code 0 to 0.171 V at code 31 (it falls as V(SR) falls with the code). So
-# step_k = ((ov_(k+1) - F_(k+1)) - (ov_k - F_k)) / ITUNE and R_base = (ov_0 - F_0) / ITUNE.
-# Values below came from four passes of that rule, each rescaling every value by target/measured
-# (measured: (V(tap) - V(Q)) / ITUNE), until every simulated code-to-code ratio at tt was
-# 2.70 % +- 0.01 %.
-set ov0   0.240
-set ratio 1.027
-# Resistance of each step (the parallel pair), ohm at tt, k = 0..30 (step k joins tap k and k+1).
-set steps {
-  672 690 709 726 747 765 787 807 829 852 872 896 919 944 968 995
-  1020 1047 1076 1103 1134 1162 1193 1224 1258 1290 1325 1360 1397 1434 1472
+
+# Overdrive ov_k = ov_0 x ratio^k at ITUNE = 10 uA, tt: 2.73 % a code in overdrive, which the
+# cell's input gm compresses to about 2.4 % in g. gm_cell gives 337 uS at 0.549 V of overdrive at
+# tt, so 0.36 V at code 0 puts the typical code near 15.7.
+set ov_first  0.36
+set ov_last   0.83
+set ratio     [expr {pow($ov_last / $ov_first, 1.0 / 31)}]
+
+# Fixed part F_k = V(Q) - V(SR) - Vt_deg at each code, tt, as printed by benches/tune_dac_dc.tcl
+# (its "code" notes). It falls with the code because V(SR) falls as VTUNE rises.
+set fixed {
+  0.2026 0.2023 0.2019 0.2016 0.2013 0.2010 0.2006 0.2003 0.1999 0.1996 0.1992 0.1988 0.1984 0.1980 0.1976 0.1972
+  0.1967 0.1963 0.1958 0.1953 0.1948 0.1942 0.1937 0.1930 0.1924 0.1917 0.1909 0.1901 0.1892 0.1881 0.1868 0.1853
 }
-# Base resistor between Q and tap 0, R_base = (ov_0 - F_0) / ITUNE, as NBASE equal pieces in series.
-set rbase 6064
-set nbase 2
 
-# ---- device sizes and their reasons -------------------------------------------------------------
-set mr1_w 13
-set why(MR1)  "replica input device MR1, W=13 L=2: gm_cell has W=42 L=2 over 10 degeneration units per side at\nabout 110 uA; the replica's 4 units carry I(MR1) + ITUNE, so at equal current density\nW = 42 x (0.4 x 110 - 10) / 110 = 13 puts V(SR) at the cells' Vs (within 3 mV, codes 0 to 31, tt)"
-set why(MRD)  "replica degeneration MRD1..4: 4 separate unit devices W=0.94 L=1.5, the gm_cell unit\n(>= 4 units for matching); gate = VTUNE, drain = SR"
-set mt_w 5.64
-set mt_nf 6
-set mt_l 1.5
-set why(MT)   "threshold device MT, W=5.64 L=1.5 nf=6 (fingers of 0.94 x 1.5 um: the degeneration unit's\ngeometry, so its Vt is the unit's Vt plus the body effect of V(SR)). Moderate/strong inversion\n(about 2.7 uA per square at 10 uA) on purpose: its Vov grows as sqrt(ITUNE / mu), i.e. as\n1/(mu R) like ITUNE x R, so the fixed part F tracks the string over corners\n(F = 0.179 / 0.108 / 0.258 V at tt / ss_cold / ff_hot against 0.118 / 0.254 V for exact tracking);\na low-density MT (W=40) gave F = 0.03 / -0.015 / 0.08 V and steps of 3.0 to 3.5 % at ss_cold"
-set msw_w 8
-set why(MSW)  "MSW cuts the string from ITUNE when EN is low; W=8 L=0.15 so its drop at 16 uA\n(ff_hot) stays near 10 mV: it adds to the ITUNE pin's voltage"
-set why(MPQ)  "MPQ W=0.5 L=0.5: EN low pulls Q, and through the string every tap and tree node, to VSS;\nL=0.5 keeps its off current at 85 C far below ITUNE"
-set why(MPV)  "MPV W=0.5 L=0.5: EN low pulls VTUNE to VSS, so every degeneration device is off; L=0.5\nso that its off current (drawn through the tree and string, tens of kohm) moves VTUNE by well under 1 mV"
-set why(INV)  "bit and EN inverters: N W=0.5, P W=1, L=0.5: static code, so speed does not matter; L=0.5 because\nminimum-length inverters leaked 0.4 uA in all at ff_hot (power-down current)"
-set tgn_w 0.5
-set tgp_w 5
-set why(TG)   "TG NMOS W=0.5 L=0.15, PMOS W=5 L=0.15 with its n-well on the selector's output (no body\neffect, so the PMOS stays on at VTUNE = 0.98 to 1.16 V at 1.7 V, ss, -40 C, where an n-well at\nVDD left both halves near threshold and VTUNE took over 2 us to settle at code 0).\nSizes from settling at ss_cold (worst of codes 0, 16, 31): PMOS W=4 / 5 / 8 / 16 gave 0.64 / 0.64 /\n0.69 / 0.86 us with 2.85 um resistors: wider gates add junction capacitance that ITUNE must charge.\nNMOS only helps below 0.7 V, during the start: minimum-ish width"
+# Tap k sits R_k = (ov_k - F_k) / ITUNE above Q; R_0 is the base resistor.
+for {set k 0} {$k < 32} {incr k} {
+  set rtap($k) [expr {($ov_first * pow($ratio, $k) - [lindex $fixed $k]) / $itune_tt}]
+}
+set base_pieces 4
 
-# ---- writers ------------------------------------------------------------------------------------
+# ==================================================================================================
+# VTUNE driver
+# ==================================================================================================
+# Bias current from VDD through RBIAS into the diode MBND, about 5 uA at tt. It is taken from
+# VDD, not VCM, so the driver is biased within about 50 ns of EN and already follows the tap
+# while ITUNE ramps up. The NMOS bias line is short (L = 1) for the same reason.
+set rbias        220e3
+set rbias_pieces 8
+set bias_n_w     1
+set bias_n_l     1
+set bias_p_w     4
+set bias_l       4
+set tail_mult    1.5
+set pair_w       24
+set pair_l       2
+set pair_nf      3
+set casc_w       4
+set casc_l       0.5
+set out_p_w      60
+set out_p_l      0.5
+set out_p_nf     6
+set out_n_mult   6
+set cc_side      27
+set rz           10000
+set boost_w      4
+set boost_l      0.5
+
+# switch and logic sizes
+set force_w      4
+set sense_n_w    0.5
+set sense_p_w    2
+set logic_l      0.5
+
+# ==================================================================================================
+# Reasons written beside the devices
+# ==================================================================================================
+set why(MR1) "MR1 replica input device, W=$mr1_w L=$cell_in_l nf=$mr1_nf at VCM: gm_cell's W=$cell_in_w over\
+$cell_units units at [expr {$cell_i_side * 1e6}] uA a side, scaled to $replica_units units.\
+ITUNE also flows into SR, so W = $cell_in_w x ([expr {$replica_i * 1e6}] - 10) / [expr {$cell_i_side * 1e6}] keeps the cells' current density"
+set why(MRD) "MRD1..$replica_units: $replica_units separate degeneration units W=$cell_unit_w L=$cell_unit_l,\
+the cell's own unit (at least 4 for matching)"
+set why(MT)  "MT threshold diode, W=$mt_w L=$mt_l nf=$mt_nf (fingers of the unit's geometry, so its Vt is the\
+unit's plus the body effect of SR). About 3 uA a square at 10 uA, so its Vov grows\
+as sqrt(ITUNE / mu), like ITUNE x R, and the fixed part F follows the string over corners\
+(F at code 16 is 0.20 V at tt, 0.12 V at ss_cold and 0.28 V at ff_hot, DC runs of tune_dac_dc)"
+set why(FORCE) "MF0..31 force switches, PMOS W=$force_w L=0.15, n-well on the ITUNE node (the source):\
+no body effect, so the on-resistance stays low at the lowest taps at ss_cold.\
+One switch between the pin and the tap, so the pin sits only 12 to 17 mV above the tap (tt, ss_cold, ff_hot)"
+set why(SENSE) "MSN/MSP0..31 sense gates, NMOS W=$sense_n_w, PMOS W=$sense_p_w L=0.15 with its n-well on S:\
+they carry no current, so they are small to keep S light"
+set why(DEC) "decoder: NOR2 and NOR3 predecode, NAND3 with EN per tap, so EN low opens every switch.\
+L=$logic_l because minimum-length gates leak at ff_hot (static code, speed does not matter)"
+set why(BIAS) "bias: RBIAS [expr {$rbias / 1e3}] kohm from VDD (switched by MBEN) into the diode MBND, 4.4 uA at tt,\
+taken from VDD so that the driver is biased within 50 ns of EN; MBNP and MBNC feed MBP and MBC\
+with half of it. MBC, W/L a quarter of MBP's, sets the cascode gate VCP about two overdrives below VBP"
+set why(PAIR) "MNA/MNB input pair W=$pair_w L=$pair_l nf=$pair_nf (48 um2 each, offset against wake-up: 60 um2 gave 1.23 mV of offset sigma but 0.29 us of settling\
+at ss_cold, through the tap node's capacitance), MNT tail $tail_mult x MBND.\
+NMOS because VTUNE spans 1.0 to 1.8 V over corners. MNB's gate is the sensed tap, MNA's is VTUNE"
+set why(FOLD) "MPA/MPB sources W=[expr {2 * $bias_p_w}] L=$bias_l (4x MBP, twice the bias current, long for offset), MPCA/MPCB folding\
+cascodes W=$casc_w L=$casc_l, MNC/MND mirror W=4 L=$bias_l. The fold lets D sit at\
+VDD - Vsg(MPO), which a drain of the pair at VTUNE - Vt cannot reach at ss_cold"
+set why(OUT) "MPO output PMOS W=$out_p_w L=$out_p_l nf=$out_p_nf: common source, so VTUNE follows its tap up to 1.62 V\
+at ff_hot and 1.7 V; MNO sink W=[expr {$out_n_mult * $bias_n_w}] L=$bias_n_l ($out_n_mult x MBND, 32 uA at tt) sets gm(MPO),\
+and with it the output pole on the 6 pF of degeneration gates"
+set why(BOOST) "slew boost: MCA (W=1, gate on the tap) against MCB (W=2, gate on VTUNE) on MCT's 2.5 uA, with MPKL's\
+1.2 uA as MCA's load, so K falls only while the tap is more than about 30 mV above VTUNE (wake-up).\
+MPK W=$boost_w L=$boost_l then drives tens of uA into the mirror diode C, and MND pulls D and the Miller\
+capacitor down. Small devices keep K fast; at balance K sits within 0.12 V of VDD, so the linear loop\
+never sees MPK"
+set why(CC)  "CC Miller capacitor ${cc_side}x$cc_side um (about 1.5 pF) with RZ [expr {$rz / 1e3}] kohm, well above 1 / gm(MPO) (2 kohm):\
+its left-half-plane zero adds phase near the crossing. The loop includes the replica (VTUNE moves the tap\
+through SR), which costs about 10 deg. With CC at 27 um the time constant is 16.6 ns at ss_cold and the whole\
+loop keeps 54.7 deg at ff_hot"
+set why(PD)  "power-down: EN low opens MBEN and pulls D, K, VBP and VCP to VDD and VBN, VTUNE, Q, S and the ITUNE node to VSS;\
+NMOS W=0.5 L=0.5 and PMOS W=1 L=0.5 for low leakage at ff_hot"
+
+# ==================================================================================================
+# Writers
+# ==================================================================================================
 set lines {}
-set nlab 0
+set label_count 0
 proc emit {s} { lappend ::lines $s }
 proc lab {x y net} {
-  incr ::nlab
-  emit "C {lab_pin.sym} $x $y 0 0 {name=l$::nlab lab=$net}"
+  incr ::label_count
+  emit "C {lab_pin.sym} $x $y 0 0 {name=l$::label_count lab=$net}"
 }
 proc text {x y s} { emit "T {$s} $x $y 0 0 0.2 0.2 {}" }
-set ad {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+set junctions {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+
 # nfet at (x, y): D (x+20,y-30) G (x-20,y) S (x+20,y+30) B (x+20,y)
 proc nfet {name x y w l nf d g s b} {
-  emit "C {sky130_fd_pr/nfet_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=nfet_01v8 spiceprefix=X\n$::ad}"
+  emit "C {sky130_fd_pr/nfet_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=nfet_01v8 spiceprefix=X\n$::junctions}"
   lab [expr {$x+20}] [expr {$y-30}] $d
   lab [expr {$x-20}] $y $g
   lab [expr {$x+20}] [expr {$y+30}] $s
   lab [expr {$x+20}] $y $b
 }
+
 # pfet at (x, y): S (x+20,y-30) G (x-20,y) D (x+20,y+30) B (x+20,y)
 proc pfet {name x y w l nf d g s b} {
-  emit "C {sky130_fd_pr/pfet_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=pfet_01v8 spiceprefix=X\n$::ad}"
+  emit "C {sky130_fd_pr/pfet_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=pfet_01v8 spiceprefix=X\n$::junctions}"
   lab [expr {$x+20}] [expr {$y-30}] $s
   lab [expr {$x-20}] $y $g
   lab [expr {$x+20}] [expr {$y+30}] $d
   lab [expr {$x+20}] $y $b
 }
-# res_high_po_1p41 at (x, y): P (x,y-30) M (x,y+30) B (x-20,y)
+
+# res_high_po at (x, y): P (x,y-30) M (x,y+30) B (x-20,y)
 proc res {name x y l p m} {
-  emit "C {sky130_fd_pr/res_high_po_$::rw.sym} $x $y 0 0 {name=$name L=$l model=res_high_po_$::rw spiceprefix=X mult=1}"
+  emit "C {sky130_fd_pr/res_high_po_$::res_w.sym} $x $y 0 0 {name=$name L=$l model=res_high_po_$::res_w spiceprefix=X mult=1}"
   lab $x [expr {$y-30}] $p
   lab $x [expr {$y+30}] $m
   lab [expr {$x-20}] $y VSS
 }
 
-# ---- header and ports (port order = this order) --------------------------------------------------
+# cap_mim_m3_1 at (x, y): c0 (x,y-30) c1 (x,y+30)
+proc cap {name x y side top bottom} {
+  emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$side L=$side MF=1 spiceprefix=X}"
+  lab $x [expr {$y-30}] $top
+  lab $x [expr {$y+30}] $bottom
+}
+
+# Resistance R in PIECES equal res_high_po in series from P down to M, inner nodes NAME_1...
+proc chain {name x y r pieces p m} {
+  set lo $m
+  set length [length_of [expr {double($r) / $pieces}]]
+  for {set i 1} {$i <= $pieces} {incr i} {
+    set hi [expr {$i == $pieces ? $p : "${name}_$i"}]
+    res $name$i [expr {$x + 100 * $i}] $y $length $hi $lo
+    set lo $hi
+  }
+}
+
+# static gates, L = logic_l: NMOS W=0.5 and PMOS W=1 per unit of stack
+proc inverter {name x y in out} {
+  pfet ${name}P $x $y 1 $::logic_l 1 $out $in VDD VDD
+  nfet ${name}N $x [expr {$y+150}] 0.5 $::logic_l 1 $out $in VSS VSS
+}
+proc nor {name x y ins out} {
+  set n [llength $ins]
+  set top VDD
+  set i 0
+  foreach in $ins {
+    incr i
+    set bottom [expr {$i == $n ? $out : "${name}_$i"}]
+    pfet ${name}P$i [expr {$x + 100 * $i}] $y $n $::logic_l 1 $bottom $in $top VDD
+    nfet ${name}N$i [expr {$x + 100 * $i}] [expr {$y+150}] 0.5 $::logic_l 1 $out $in VSS VSS
+    set top $bottom
+  }
+}
+proc nand {name x y ins out} {
+  set n [llength $ins]
+  set bottom VSS
+  set i 0
+  foreach in $ins {
+    incr i
+    set top [expr {$i == $n ? $out : "${name}_$i"}]
+    pfet ${name}P$i [expr {$x + 100 * $i}] $y 1 $::logic_l 1 $out $in VDD VDD
+    nfet ${name}N$i [expr {$x + 100 * $i}] [expr {$y+150}] [expr {0.5 * $n}] $::logic_l 1 $top $in $bottom VSS
+    set bottom $top
+  }
+}
+
+# ==================================================================================================
+# Header and ports
+# ==================================================================================================
 emit "v {xschem version=3.4.5 file_version=1.2}"
 emit "G {}"; emit "K {}"; emit "V {}"; emit "S {}"; emit "E {}"
-text -600 -700 "tune_dac: generated by tools/gen_tune_dac.tcl (do not edit by hand; edit the script and rerun it).\nVTUNE generator: ITUNE into a tapered res_high_po string stacked on a replica half-cell (MR1 at VCM,\nMRD1..4 on VTUNE) through the threshold diode MT, so VTUNE - Vt - Vs = ITUNE x R_tap + F (MT's Vov, scaling as ITUNE x R);\na 5-level transmission-gate tree (TUNE0 = LSB) picks one of 32 taps. EN low: string cut, Q and VTUNE at VSS."
+text -600 -800 "tune_dac: generated by tools/gen_tune_dac.tcl, edit the script and rerun it.\nITUNE is forced into the selected tap of a tapered res_high_po string stacked on the threshold diode MT and\nthe replica half-cell (MR1 at VCM, MRD1..$replica_units on VTUNE), so VTUNE - Vt - Vs = ITUNE x R_tap + F.\nThe tap is sensed through its own gate and buffered onto VTUNE by a folded NMOS pair and a PMOS common-source output.\nEN low: switches open, string, S and VTUNE at VSS, driver off."
 set y -500
+set port_count 0
 foreach {kind net} {iopin VDD iopin VSS iopin ITUNE ipin VCM ipin TUNE0 ipin TUNE1 ipin TUNE2
                     ipin TUNE3 ipin TUNE4 ipin EN opin VTUNE} {
-  incr np
-  emit "C {$kind.sym} -600 $y 0 0 {name=p$np lab=$net}"
+  incr port_count
+  emit "C {$kind.sym} -600 $y 0 0 {name=p$port_count lab=$net}"
   incr y 30
 }
 
-# ---- replica half-cell, threshold device, switches ------------------------------------------------
-nfet MR1 0 0 $mr1_w 2 2 VDD VCM SR VSS
+# ==================================================================================================
+# Replica half-cell and threshold diode
+# ==================================================================================================
+nfet MR1 0 0 $mr1_w $cell_in_l $mr1_nf VDD VCM SR VSS
 text 60 -40 $why(MR1)
-for {set i 1} {$i <= 4} {incr i} {
-  nfet MRD$i [expr {200*$i - 200}] 300 0.94 1.5 1 SR VTUNE VSS VSS
+for {set i 1} {$i <= $replica_units} {incr i} {
+  nfet MRD$i [expr {200 * $i - 200}] 300 $cell_unit_w $cell_unit_l 1 SR VTUNE VSS VSS
 }
 text 0 350 $why(MRD)
 nfet MT 0 -300 $mt_w $mt_l $mt_nf Q Q SR VSS
 text 60 -340 $why(MT)
-pfet MSW 1000 -300 $msw_w 0.15 1 T31 ENB ITUNE VDD
-text 1060 -340 $why(MSW)
-nfet MPQ 1000 0 0.5 0.5 1 Q ENB VSS VSS
-text 1060 -40 $why(MPQ)
-nfet MPV 1000 300 0.5 0.5 1 VTUNE ENB VSS VSS
-text 1060 260 $why(MPV)
 
-# ---- inverters: EN -> ENB, TUNEi -> TUNEiB ------------------------------------------------------
-set x 0
-foreach {in outn} {EN ENB TUNE0 TUNE0B TUNE1 TUNE1B TUNE2 TUNE2B TUNE3 TUNE3B TUNE4 TUNE4B} {
-  pfet MIP_$in $x 700 1 0.5 1 $outn $in VDD VDD
-  nfet MIN_$in $x 900 0.5 0.5 1 $outn $in VSS VSS
+# ==================================================================================================
+# String
+# ==================================================================================================
+set x 2000
+chain RB $x 1300 $rtap(0) $base_pieces T0 Q
+text [expr {$x + 100}] 1360 "RB1..$base_pieces: R_0 = (ov_0 - F_0) / ITUNE = [format %.0f $rtap(0)] ohm at tt"
+for {set k 0} {$k < 31} {incr k} {
+  set r [expr {$rtap([expr {$k + 1}]) - $rtap($k)}]
+  set yy [expr {1100 - 150 * $k}]
+  res RS$k [expr {$x + 200}] $yy [length_of $r] T[expr {$k + 1}] T$k
+  text [expr {$x + 240}] [expr {$yy - 20}] "step $k: [format %.0f $r] ohm, tap [expr {$k + 1}] at [format %.0f $rtap([expr {$k + 1}])] ohm above Q"
+}
+text [expr {$x + 200}] -3700 "RS0..30: one res_high_po_1p41 per step, tapered for ov ratio [format %.4f $ratio] a code"
+
+# ==================================================================================================
+# Decoder and switches
+# ==================================================================================================
+set x 5000
+foreach {name in out} {IEN EN ENB I0 TUNE0 TUNE0B I1 TUNE1 TUNE1B I2 TUNE2 TUNE2B
+                       I3 TUNE3 TUNE3B I4 TUNE4 TUNE4B} {
+  inverter $name $x -4200 $in $out
   incr x 200
 }
-text 0 980 $why(INV)
-
-# ---- string: Q - base pieces - T0 - step pairs - T31 ---------------------------------------------
-set x 2000
-set rpiece [expr {double($rbase)/$nbase}]
-set lo Q
-for {set i 1} {$i <= $nbase} {incr i} {
-  set hi [expr {$i == $nbase ? "T0" : "B$i"}]
-  res RB$i $x [expr {1200 - 150*$i}] [lres $rpiece] $hi $lo
-  set lo $hi
+for {set i 0} {$i < 4} {incr i} {
+  set ins [list [expr {$i & 1 ? "TUNE0B" : "TUNE0"}] [expr {$i & 2 ? "TUNE1B" : "TUNE1"}]]
+  nor NL$i [expr {5000 + 400 * $i}] -3900 $ins LO$i
 }
-text [expr {$x+40}] 1200 "base: $nbase x [format %.0f $rpiece] ohm in series = R_base = (ov_0 - F_0) / ITUNE"
-set k 0
-foreach r $steps {
-  set l [lres [expr {2.0*$r}]]
-  set yy [expr {400 - 150*$k}]
-  res RS${k}A [expr {$x+200}] $yy $l T[expr {$k+1}] T$k
-  res RS${k}B [expr {$x+300}] $yy $l T[expr {$k+1}] T$k
-  text [expr {$x+340}] [expr {$yy-20}] "step $k: 2 x [format %.0f [expr {2.0*$r}]] ohm in parallel = $r ohm (ov ratio $ratio a code)"
-  incr k
-}
-
-# ---- transmission-gate tree ---------------------------------------------------------------------
-# Level L (1..5) has 2^(5-L) selectors; selector j joins inputs 2j (bit = 0) and 2j+1 (bit = 1)
-# to its output. Inputs of level 1 are the taps; the output of level 5 is VTUNE.
-set x0 3000
-for {set lv 1} {$lv <= 5} {incr lv} {
-  set b [expr {$lv - 1}]
-  set n [expr {1 << (5 - $lv)}]
-  for {set j 0} {$j < $n} {incr j} {
-    if {$lv == 1} {
-      set in0 T[expr {2*$j}]; set in1 T[expr {2*$j+1}]
-    } else {
-      set in0 N[expr {$lv-1}]_[expr {2*$j}]; set in1 N[expr {$lv-1}]_[expr {2*$j+1}]
-    }
-    set o [expr {$lv == 5 ? "VTUNE" : "N${lv}_$j"}]
-    set xx [expr {$x0 + 600*$lv}]
-    set yy [expr {-3000 + 400*$j*(1 << ($lv-1))}]
-    # branch 0: conducts while TUNEb = 0
-    nfet MN${lv}_${j}_0 $xx $yy $tgn_w 0.15 1 $o TUNE${b}B $in0 VSS
-    pfet MP${lv}_${j}_0 [expr {$xx+150}] $yy $tgp_w 0.15 1 $o TUNE$b $in0 $o
-    # branch 1: conducts while TUNEb = 1
-    nfet MN${lv}_${j}_1 $xx [expr {$yy+150}] $tgn_w 0.15 1 $o TUNE$b $in1 VSS
-    pfet MP${lv}_${j}_1 [expr {$xx+150}] [expr {$yy+150}] $tgp_w 0.15 1 $o TUNE${b}B $in1 $o
+for {set j 0} {$j < 8} {incr j} {
+  set ins {}
+  foreach b {2 3 4} {
+    lappend ins [expr {($j >> ($b - 2)) & 1 ? "TUNE${b}B" : "TUNE$b"}]
   }
+  nor NH$j [expr {5000 + 500 * $j}] -3600 $ins HI$j
 }
-text [expr {$x0+600}] -3400 $why(TG)
+text 5000 -4400 $why(DEC)
+for {set k 0} {$k < 32} {incr k} {
+  set yy [expr {-3200 + 250 * $k}]
+  nand ND$k 5000 $yy [list LO[expr {$k & 3}] HI[expr {$k >> 2}] EN] SELB$k
+  inverter IS$k 5500 $yy SELB$k SEL$k
+  pfet MF$k 5800 $yy $force_w 0.15 1 T$k SELB$k ITUNE ITUNE
+  nfet MSN$k 6000 $yy $sense_n_w 0.15 1 S SEL$k T$k VSS
+  pfet MSP$k 6200 $yy $sense_p_w 0.15 1 T$k SELB$k S S
+}
+text 5800 -3400 $why(FORCE)
+text 6000 -3300 $why(SENSE)
 
-set f [open $out w]
+# ==================================================================================================
+# VTUNE driver
+# ==================================================================================================
+set x 8000
+pfet MBEN [expr {$x - 200}] -300 1 0.5 1 RBT ENB VDD VDD
+chain RBIAS [expr {$x - 1200}] -100 $rbias $rbias_pieces RBT VBN
+nfet MBND [expr {$x + 400}] 0 $bias_n_w $bias_n_l 1 VBN VBN VSS VSS
+pfet MBP [expr {$x + 200}] -300 [expr {$bias_p_w / 2.0}] $bias_l 1 VBP VBP VDD VDD
+nfet MBNP [expr {$x + 200}] 0 [expr {$bias_n_w / 2.0}] $bias_n_l 1 VBP VBN VSS VSS
+pfet MBC [expr {$x + 600}] -300 [expr {$bias_p_w / 8.0}] $bias_l 1 VCP VCP VDD VDD
+nfet MBNC [expr {$x + 600}] 0 [expr {$bias_n_w / 2.0}] $bias_n_l 1 VCP VBN VSS VSS
+text $x 400 $why(BIAS)
+
+set x 9000
+nfet MNT $x 300 [expr {$tail_mult * $bias_n_w}] $bias_n_l 1 TAIL VBN VSS VSS
+nfet MNA $x 0 $pair_w $pair_l $pair_nf A VTUNE TAIL VSS
+nfet MNB [expr {$x + 400}] 0 $pair_w $pair_l $pair_nf B S TAIL VSS
+text $x 500 $why(PAIR)
+pfet MPA $x -600 [expr {2 * $bias_p_w}] $bias_l 1 A VBP VDD VDD
+pfet MPB [expr {$x + 400}] -600 [expr {2 * $bias_p_w}] $bias_l 1 B VBP VDD VDD
+pfet MPCA [expr {$x + 800}] -600 $casc_w $casc_l 1 C VCP A VDD
+pfet MPCB [expr {$x + 1200}] -600 $casc_w $casc_l 1 D VCP B VDD
+nfet MNC [expr {$x + 800}] -300 4 $bias_l 1 C C VSS VSS
+nfet MND [expr {$x + 1200}] -300 4 $bias_l 1 D C VSS VSS
+text $x -800 $why(FOLD)
+
+set x 11000
+pfet MPO $x -300 $out_p_w $out_p_l $out_p_nf VTUNE D VDD VDD
+nfet MNO $x 0 [expr {$out_n_mult * $bias_n_w}] $bias_n_l 1 VTUNE VBN VSS VSS
+text $x 200 $why(OUT)
+nfet MCT [expr {$x + 200}] 900 [expr {$bias_n_w / 2.0}] $bias_n_l 1 KT VBN VSS VSS
+nfet MCA [expr {$x + 200}] 600 1 $bias_n_l 1 K S KT VSS
+nfet MCB [expr {$x + 400}] 600 2 $bias_n_l 1 VDD VTUNE KT VSS
+pfet MPKL [expr {$x + 200}] 300 [expr {$bias_p_w / 4.0}] $bias_l 1 K VBP VDD VDD
+pfet MPK [expr {$x + 400}] 300 $boost_w $boost_l 1 C K VDD VDD
+text [expr {$x + 200}] 450 $why(BOOST)
+cap CC [expr {$x + 400}] -300 $cc_side D CZ
+res RZ [expr {$x + 600}] -300 [length_of $rz] CZ VTUNE
+text [expr {$x + 400}] -500 $why(CC)
+
+# ==================================================================================================
+# Power-down
+# ==================================================================================================
+set x 12500
+pfet MXD $x -300 1 0.5 1 D EN VDD VDD
+pfet MXBP [expr {$x + 200}] -300 1 0.5 1 VBP EN VDD VDD
+pfet MXCP [expr {$x + 400}] -300 1 0.5 1 VCP EN VDD VDD
+pfet MXK [expr {$x + 600}] -300 1 0.5 1 K EN VDD VDD
+set i 0
+foreach net {VBN VTUNE Q S ITUNE} {
+  nfet MX$net [expr {$x + 200 * $i}] 0 0.5 0.5 1 $net ENB VSS VSS
+  incr i
+}
+text $x 200 $why(PD)
+
+set f [open $output_file w]
 puts $f [join $lines \n]
 close $f
