@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean
-all: netlists
+.PHONY: all netlists layout test clean optables mc300 crossings
+all: netlists layout
 
 # Parts of the build that live with their sources (the sequencer's compile for d_cosim, ...).
 include $(wildcard mk/*.mk)
@@ -23,6 +23,23 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+# The drawn cell: Magic runs the layout script in build/layout and writes the GDS there.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/gm_cell.gds build/layout/gm_cell_in.gds
+layout: $(LAYOUTS)
+$(LAYOUTS) &: layout/gm_cell.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $(LAYOUTS)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > gm_cell.log 2>&1 \
+	  < /dev/null || { cat gm_cell.log; exit 1; }
+	@for f in $(LAYOUTS); do test -s $$f || { tail -20 build/layout/gm_cell.log; echo "no $$f"; exit 1; }; done
+
+# Picture of the drawn cell (Magic under Xvfb, then netpbm); not part of `make test`.
+doc/gm_cell_layout.png: build/layout/gm_cell.gds layout/gm_cell_png.tcl
+	cd build/layout && xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/gm_cell_png.tcl) > gm_cell_png.log 2>&1 < /dev/null
+	pnmtopng build/layout/gm_cell.pnm > $@
+
 clean:
 	rm -rf build
 
@@ -35,10 +52,31 @@ test: all
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (open rows and parts)"; cat signoff/pending
 
-# Operating-point tables (design review R5, R9) at tt, ss_cold and ff_hot at 1.7 V; docs/review.md
+# Operating-point tables (design review R5, R9) at tt, ss_cold and ff_hot at 1.7 V; doc/design_review.rst
 # quotes them. Not part of `make test`.
 optables: all
 	signoff sim signoff/mentune.toml optable --corner tt --out build/optables/tt
 	signoff sim signoff/mentune.toml optable --corner ss_cold --out build/optables/ss_cold
 	signoff sim signoff/mentune.toml optable --corner ff_hot --at vdd=1.7 --out build/optables/ff_hot_1v7
 	@grep -h '^#' build/optables/*/spec/optable/*/command.log
+
+# Mismatch at 300 samples at tt and the per-block split of the cutoff and offset spread; the
+# design review quotes build/mc300/split.txt. Not part of `make test`.
+mc300: all
+	signoff sim signoff/mentune.toml mc --corner tt --samples 300 --out build/mc300
+	tclsh tools/mc_split.tcl build/mc300 | tee build/mc300/split.txt
+
+# Each block's shortest bench at the crossings of the specification's ranges (tools/crossings.toml),
+# one run a corner and bench; a failing run is recorded, not fatal. The design review quotes
+# build/crossings/summary.txt. Not part of `make test`; `make -j4 crossings` runs four at once.
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_lowrc_lv ss_lowrc_hv ff_highrc_lv ff_highrc_hv
+CROSS_BENCHES := startup tune_dac_dc trim wakeup
+CROSS_RUNS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c)--$(b).txt))
+crossings: $(CROSS_RUNS)
+	cat $(CROSS_RUNS) > build/crossings/summary.txt
+	cat build/crossings/summary.txt
+
+build/crossings/%.txt: | all
+	@mkdir -p $(@D)
+	-signoff sim tools/crossings.toml $(lastword $(subst --, ,$*)) --corner $(firstword $(subst --, ,$*)) \
+	  --out build/crossings/$* > $@ 2>&1; echo "exit $$? ($*)" >> $@

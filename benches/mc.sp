@@ -1,8 +1,4 @@
-* mc: one mismatch sample of the whole macro at the typical corner's code (mentune_tt_code)
-* A transient wakes it (BIAS_EN at 100 ns, CM_HOLD released at 0.8 us) with both inputs at VCM;
-* vos_mv is the differential output averaged over 2.0 .. 2.5 us (an offset from a transient, since
-* a failed operating point would become a transient one anyway). Then an AC run writes the response
-* for the post script (benches/mc_post.tcl), which prints fc_mhz.
+* mc: one mismatch sample of the whole macro at the typical code
 .include $ROOT/netlist/biquad.spice
 .include $ROOT/netlist/mentune.spice
 .include $ROOT/benches/macro_tt_code.inc
@@ -10,13 +6,41 @@ VIP inp_s vcmb dc 0 ac 0.5
 VIN inn_s vcmb dc 0 ac -0.5
 RIP inp_s inp 50
 RIN inn_s inn 50
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.b1p) v(xdut.b1n) v(xdut.vtune) v(vcm)
+.save @m.xdut.xref.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmtu.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xdist.xmb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmb2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xdist.xmb3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmb4.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xdist.xmb5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmb6.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xdist.xmb7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmb8.msky130_fd_pr__pfet_01v8[id]
+.csparam vdd_c = {vdd}
 .control
+* offset from a transient: a failed operating point would become one anyway
 tran 2n 2.5u 0 2n uic
 let vd = v(outp)-v(outn)
 meas tran vos avg vd from=2.0u to=2.5u
 let vos_mv = vos*1000
 print vos_mv
+
+* bias chain of this sample, for the per-block split (benches/mc_post.tcl prints them as notes)
+let vd1 = v(xdut.b1p)-v(xdut.b1n)
+let iref = abs(@m.xdut.xref.xmp3.msky130_fd_pr__pfet_01v8[id])
+let itune = abs(@m.xdut.xdist.xmtu.msky130_fd_pr__pfet_01v8[id])
+let ib1 = abs(@m.xdut.xdist.xmb1.msky130_fd_pr__pfet_01v8[id])
+let ib2 = abs(@m.xdut.xdist.xmb2.msky130_fd_pr__pfet_01v8[id])
+let ib3 = abs(@m.xdut.xdist.xmb3.msky130_fd_pr__pfet_01v8[id])
+let ib4 = abs(@m.xdut.xdist.xmb4.msky130_fd_pr__pfet_01v8[id])
+let ib5 = abs(@m.xdut.xdist.xmb5.msky130_fd_pr__pfet_01v8[id])
+let ib6 = abs(@m.xdut.xdist.xmb6.msky130_fd_pr__pfet_01v8[id])
+let ib7 = abs(@m.xdut.xdist.xmb7.msky130_fd_pr__pfet_01v8[id])
+let ib8 = abs(@m.xdut.xdist.xmb8.msky130_fd_pr__pfet_01v8[id])
+set wr_singlescale
+set wr_vecnames
+wrdata mc.bias vd1 iref itune v(xdut.vtune) v(vcm) ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8
+
+* the AC's operating point falls back on a transient operating point when Newton fails, which
+* takes the PWL wake-up at time 0 (power-down): hold BIAS_EN high and CM_HOLD low from t = 0
+alter @ven[pwl] = [ 0 $&vdd_c 1e-6 $&vdd_c ]
+alter @vch[pwl] = [ 0 0 1e-6 0 ]
 ac dec 40 1k 100meg
 let h = db(v(outp)-v(outn))
 wrdata mc.ac h

@@ -2,7 +2,7 @@
 # R9): for each gm_cell of biquad 1 and 2, the input devices' overdrive, each current source's
 # Vds against 1.4 Vdsat, and the degeneration's VTUNE - Vt - Vs; for the bias cells their
 # mirrors' Vds/Vdsat. Not a sign-off bench (no row reads it): `make optables` runs it at tt,
-# ss_cold and at ff_hot with 1.7 V, and docs/review.md quotes its tables.
+# ss_cold and at ff_hot with 1.7 V, and doc/design_review.rst quotes its tables.
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc

@@ -1,18 +1,9 @@
-# startup.tcl: start-up of the constant-gm reference (bias_ref) with bias_dist and their real loads.
-# Command bench (cell = bias_ref, bias_dist). Each IB pin drives a diode-connected nfet_01v8 W=4 L=2
-# (a gm_cell's input), ITUNE drives a res_high_po of about 110 kohm to VSS (the tune_dac string),
-# VCM drives a cap_mim_m3_1 of about 0.5 pF. IREF is observed through a 0 V source between
-# bias_ref's IREF and bias_dist's IREF. EN is driven through 1 kohm with 200 ps edges.
-# Three runs, each from a true zero start (uic, supply from 0 V):
-#   A: supply ramp of 1 us, then EN-low pulses of 50 ns, 100 ns and 1 us, each after settling;
-#   B: supply ramp of 10 us;  C: supply ramp of 100 us  (EN follows the supply in all ramps).
-# For each case: time from the end of the ramp (or from EN's rising edge) until IREF stays within
-# 1 % of its final value (meas::settle_time), the final value being the last sample of the case.
-# Prints the figure t_start_us = the worst case, only when every case's final IREF lies in
-# 5..18 uA; and as notes (no figures) t_ramp1_us, t_ramp10_us, t_ramp100_us, t_en50n_us,
-# t_en100n_us, t_en1u_us, iref_ua (final, 100 us ramp case) and ibias_ua (supply current of both
-# blocks at the end of that run, outputs included). A case whose final IREF lies outside that
-# window prints no note of its own either.
+# ==================================================================================================
+# startup.tcl: start-up of bias_ref and bias_dist from zero
+# ==================================================================================================
+# t_start_us is printed only when the final IREF of every case lies in 5..18 uA, so a reference
+# that rests at zero current gives no value and fails its row. Times run from the end of a supply
+# ramp or from EN's rising edge to the last exit of IREF from 1 % of the case's final value.
 
 source [file join [pwd] tcl bench.tcl]
 
@@ -22,8 +13,7 @@ namespace eval ::startup {
     variable tol_rel 0.01
 }
 
-# The common deck: the two blocks, their loads, the ammeter, supply and EN sources.
-# VPWL and ENPWL are PWL point lists (time value ...), TSTOP and TMAX the transient's end and step.
+# VPWL and ENPWL are PWL point lists (time value ...)
 proc ::startup::deck {title vpwl enpwl tstop tmax out} {
     set L {}
     lappend L "* startup: $title (written by benches/startup.tcl)"
@@ -34,6 +24,7 @@ proc ::startup::deck {title vpwl enpwl tstop tmax out} {
     lappend L "Xref vdd 0 en iref_r bias_ref"
     lappend L "VAM iref_r iref_d 0"
     lappend L "Xdist vdd 0 en iref_d ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 itune vcm bias_dist"
+    # loads: a cell's input diode on each IB, about 110 kohm of string on ITUNE, 0.5 pF on VCM
     set fet "nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1"
     for {set i 1} {$i <= 8} {incr i} {
         lappend L "XLB$i ib$i ib$i 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 $fet"

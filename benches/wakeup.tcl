@@ -3,7 +3,7 @@
 # Prints, from en's edge:
 #   t_wake_us              the later of ready and the output CM staying within 10 mV of final;
 #                          no value unless the final output CM is within VCM +- 30 mV
-#   cm_err_at_ready_mv     output CM at ready against its final value
+#   cm_err_at_ready_mv     CM at ready against its final value, worst of the four node pairs
 #   vtune_err_at_ready_mv  VTUNE at ready against its final value
 #   p_mw                   active power of the macro (its VDD only) over the last 0.5 us
 #   ipd_ua                 power-down current over 0.6 .. 0.9 us
@@ -16,17 +16,35 @@ bench::main {
     # the supply ramps in 50 ns; the macro is in power-down until en
     set L [bench::deck "wakeup at code $code" -code $code -enable seq -supply "pwl(0 0 50n $vdd)"]
     lappend L "VENA en_a 0 pwl(0 0 $ten 0 [expr {$ten + 200e-12}] $vdd)"
-    lappend L ".save v(outp) v(outn) v(ready) v(vcm) v(xdut.vtune) i(vdd)"
-    lappend L ".control" "tran 1n $tend 0 1n uic"
-    lappend L "let vocm = (v(outp)+v(outn))/2" "let idd = -i(vdd)"
-    lappend L "wrdata wakeup.tran vocm v(ready) v(xdut.vtune) v(vcm) idd" "echo bench-done" ".endc"
+    # node pairs inside the filter, the output pair last
+    set pairs {xdut.xbq1.ap xdut.xbq1.an xdut.b1p xdut.b1n xdut.xbq2.ap xdut.xbq2.an outp outn}
+    set saves {}
+    set lets {}
+    set k 0
+    foreach {p n} $pairs {
+        lappend saves "v($p)" "v($n)"
+        lappend lets "let cm$k = (v($p)+v($n))/2"
+        incr k
+    }
+    lappend L ".save [join $saves] v(ready) v(vcm) v(xdut.vtune) i(vdd)"
+    lappend L ".control" "tran 1n $tend 0 1n uic" {*}$lets "let idd = -i(vdd)"
+    lappend L "wrdata wakeup.tran cm0 cm1 cm2 cm3 v(ready) v(xdut.vtune) v(vcm) idd" "echo bench-done" ".endc"
     bench::run wakeup $L
-    lassign [meas::read_table [file join [bench::dir] wakeup.tran]] t cm - rdy - vt - vcm - idd
+    lassign [meas::read_table [file join [bench::dir] wakeup.tran]] t cm0 - cm1 - cm2 - cm - rdy - vt - vcm - idd
     set tr [meas::first_above $t $rdy [expr {$vdd / 2}]]
     set cmf [meas::mean $t $cm [expr {$tend - 0.2e-6}] $tend]
     set vtf [meas::mean $t $vt [expr {$tend - 0.2e-6}] $tend]
     set vcmf [meas::mean $t $vcm [expr {$tend - 0.2e-6}] $tend]
-    bench::figure cm_err_at_ready_mv [expr {abs([meas::interp $t $cm $tr] - $cmf) * 1e3}]
+
+    # CM error at ready: the worst node pair
+    set errs {}
+    foreach name {a1 b1 a2 out} v [list $cm0 $cm1 $cm2 $cm] {
+        set final [meas::mean $t $v [expr {$tend - 0.2e-6}] $tend]
+        set err [expr {abs([meas::interp $t $v $tr] - $final) * 1e3}]
+        bench::note cm_err_at_ready_${name}_mv $err
+        lappend errs $err
+    }
+    bench::figure cm_err_at_ready_mv [meas::worst_max $errs]
     bench::figure vtune_err_at_ready_mv [expr {abs([meas::interp $t $vt $tr] - $vtf) * 1e3}]
     bench::figure p_mw [expr {$vdd * [meas::mean $t $idd [expr {$tend - 0.5e-6}] $tend] * 1e3}]
     bench::figure ipd_ua [expr {[meas::mean $t $idd 0.6e-6 0.9e-6] * 1e6}]

@@ -279,6 +279,134 @@ proc ::meas::overshoot_pct {t v t0} {
     return [expr {100.0 * $worst / abs($step)}]
 }
 
+# Response of V to a step at T0, read over [T0, T1]. The initial value is the mean of V over the
+# TAIL before T0 and the final value the mean over the last TAIL before T1; both must be steady
+# (the means of the two halves of each TAIL within SETTLE of the step), so a circuit still
+# drifting before the step, or a slow tail not yet settled at T1, is an error and not a small
+# overshoot. Returns {overshoot step}: overshoot in percent of |step| beyond the final value in
+# the step's direction (0 if none), step = final - initial (signed). A flat signal is an error.
+proc ::meas::step_response {t v t0 t1 tail {settle 0.02}} {
+    lassign [curve $t $v] t v
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]; set tail [num $tail TAIL]
+    if {$tail <= 0 || $t1 - $t0 <= $tail} {error "meas: TAIL $tail does not fit in $t0 .. $t1"}
+    set half [expr {$tail / 2.0}]
+    set a1 [mean $t $v [expr {$t0 - $tail}] [expr {$t0 - $half}]]
+    set a2 [mean $t $v [expr {$t0 - $half}] $t0]
+    set b1 [mean $t $v [expr {$t1 - $tail}] [expr {$t1 - $half}]]
+    set b2 [mean $t $v [expr {$t1 - $half}] $t1]
+    set init [expr {($a1 + $a2) / 2.0}]
+    set final [expr {($b1 + $b2) / 2.0}]
+    set step [expr {$final - $init}]
+    set vmax 0.0
+    foreach x $v {if {abs($x) > $vmax} {set vmax [expr {abs($x)}]}}
+    if {$vmax == 0 || abs($step) <= 1e-9 * $vmax} {error "meas: no step: final - initial = $step"}
+    if {abs($a2 - $a1) > $settle * abs($step)} {
+        error "meas: not steady before the step: drift [expr {$a2 - $a1}] against a step of $step"
+    }
+    if {abs($b2 - $b1) > $settle * abs($step)} {
+        error "meas: not settled by $t1: drift [expr {$b2 - $b1}] against a step of $step"
+    }
+    set dir [expr {$step > 0 ? 1.0 : -1.0}]
+    set worst 0.0
+    foreach ti $t x $v {
+        if {$ti >= $t0 && $ti <= $t1 && $dir * ($x - $final) > $worst} {
+            set worst [expr {$dir * ($x - $final)}]
+        }
+    }
+    return [list [expr {100.0 * $worst / abs($step)}] $step]
+}
+
+# Shares in percent of a total noise power among groups. CONTRIBUTIONS is a dict of name to rms
+# value (each squared and summed into the total); PATTERNS a list of group and glob pattern pairs,
+# the first match taking a name. Names that match no pattern fall in the group "other". Returns a
+# dict of group to share, every group of PATTERNS present (0 where none matched), "other" last.
+proc ::meas::noise_shares {contributions patterns} {
+    if {[dict size $contributions] == 0} {error "meas: no noise contributions"}
+    if {[llength $patterns] % 2} {error "meas: patterns must be group and pattern pairs"}
+    set power [dict create]
+    foreach {group pattern} $patterns {dict set power $group 0.0}
+    dict set power other 0.0
+    set total 0.0
+    dict for {name rms} $contributions {
+        set rms [num $rms $name]
+        set p [expr {$rms * $rms}]
+        set total [expr {$total + $p}]
+        set into other
+        foreach {group pattern} $patterns {
+            if {[string match -nocase $pattern $name]} {set into $group; break}
+        }
+        dict set power $into [expr {[dict get $power $into] + $p}]
+    }
+    if {$total <= 0} {error "meas: the noise contributions add up to zero"}
+    set shares [dict create]
+    dict for {group p} $power {dict set shares $group [expr {100.0 * $p / $total}]}
+    return $shares
+}
+
+# Least-squares fit of Y on the columns of XS (a list of lists, each as long as Y) with an
+# intercept. Returns {intercept b1 b2 ...}. Fewer samples than coefficients plus one, or columns
+# that are constant or dependent (a singular system), are errors.
+proc ::meas::regress {y xs} {
+    set y [nums $y Y]
+    set n [llength $y]
+    set cols [list [lrepeat $n 1.0]]
+    foreach x $xs {
+        set x [nums $x X]
+        if {[llength $x] != $n} {error "meas: a column of [llength $x] values against $n"}
+        lappend cols $x
+    }
+    set k [llength $cols]
+    if {$n <= $k} {error "meas: $n samples for $k coefficients"}
+
+    # normal equations, solved by Gauss-Jordan with partial pivoting
+    set a {}
+    for {set i 0} {$i < $k} {incr i} {
+        set row {}
+        for {set j 0} {$j < $k} {incr j} {
+            set sum 0.0
+            foreach u [lindex $cols $i] v [lindex $cols $j] {set sum [expr {$sum + $u * $v}]}
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach u [lindex $cols $i] v $y {set sum [expr {$sum + $u * $v}]}
+        lappend row $sum
+        lappend a $row
+    }
+    for {set c 0} {$c < $k} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $k} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $p $c])} {set p $r}
+        }
+        set scale [expr {abs([lindex $a $c $c]) + abs([lindex $a $p $c])}]
+        if {abs([lindex $a $p $c]) <= 1e-12 * max($scale, 1e-300) || [lindex $a $p $c] == 0} {
+            error "meas: singular fit (a constant or dependent column)"
+        }
+        set tmp [lindex $a $c]; lset a $c [lindex $a $p]; lset a $p $tmp
+        set pivot [lindex $a $c $c]
+        for {set r 0} {$r < $k} {incr r} {
+            if {$r == $c} continue
+            set f [expr {[lindex $a $r $c] / $pivot}]
+            for {set j $c} {$j <= $k} {incr j} {
+                lset a $r $j [expr {[lindex $a $r $j] - $f * [lindex $a $c $j]}]
+            }
+        }
+    }
+    set b {}
+    for {set i 0} {$i < $k} {incr i} {lappend b [expr {[lindex $a $i $k] / [lindex $a $i $i]}]}
+    return $b
+}
+
+# Standard deviation of LIST (n - 1 in the denominator); fewer than 2 values is an error.
+proc ::meas::sigma {l} {
+    set l [nums $l sigma]
+    set n [llength $l]
+    if {$n < 2} {error "meas: sigma of $n values"}
+    set m [expr {[tcl::mathop::+ {*}$l] / double($n)}]
+    set ss 0.0
+    foreach x $l {set ss [expr {$ss + ($x - $m) * ($x - $m)}]}
+    return [expr {sqrt($ss / ($n - 1))}]
+}
+
 # ---- Figures ----------------------------------------------------------------------------------
 
 

@@ -1,15 +1,16 @@
 # trim.tcl: the trim search, the one procedure that every bench which needs the corner's tuning
 # code calls (benches share no results: each finds the code itself, in its own run folder).
 #
-# The cutoff rises with the code (the string taps are ordered by overdrive), so a bisection on
-# the 5-bit code finds the two codes that bracket 10 MHz; the one nearer in log frequency wins.
-# Each step is one ngspice run: operating point, then AC of the whole macro (bias chain, string,
+# The cutoff rises with the code (the string taps are ordered by overdrive), so two neighbouring
+# codes bracket 10 MHz. Each step of the search is one ngspice run: operating point, then AC of the whole macro (bias chain, string,
 # both biquads) from its input through 50 ohm per side to its 1 pF-loaded output.
 
 source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval ::trim {
     variable target 10e6
+    variable start  16
+    variable step   0.024
     variable cache
 }
 
@@ -56,18 +57,27 @@ proc ::trim::fc {code} {
     return [meas::cross_3db $f $h]
 }
 
-# The search: returns {code fc}.
+# The search: returns {code fc}. It starts at the typical code, jumps by the code count that the
+# measured cutoff asks for (steps of about 2.4 % in g), then walks one code at a time until two
+# neighbouring codes bracket the target; the nearer in log frequency wins. A corner usually
+# needs three or four AC runs, where a bisection over 0..31 needed seven or eight.
 proc ::trim::search {} {
     variable target
     variable cache
+    variable start
+    variable step
     array unset cache
-    set lo 0; set hi 31
-    if {[fc $lo] >= $target} {return [list $lo [fc $lo]]}
-    if {[fc $hi] <= $target} {return [list $hi [fc $hi]]}
-    # invariant: fc(lo) < target < fc(hi)
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[fc $mid] < $target} {set lo $mid} else {set hi $mid}
+    set code $start
+    set jump [expr {round(log($target / [fc $code]) / log(1.0 + $step))}]
+    set code [expr {max(0, min(31, $code + $jump))}]
+    if {[fc $code] < $target} {
+        while {$code < 31 && [fc [expr {$code + 1}]] < $target} {incr code}
+        if {$code == 31} {return [list 31 [fc 31]]}
+        set lo $code; set hi [expr {$code + 1}]
+    } else {
+        while {$code > 0 && [fc [expr {$code - 1}]] >= $target} {incr code -1}
+        if {$code == 0} {return [list 0 [fc 0]]}
+        set lo [expr {$code - 1}]; set hi $code
     }
     set elo [expr {abs(log([fc $lo] / $target))}]
     set ehi [expr {abs(log([fc $hi] / $target))}]

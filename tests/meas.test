@@ -262,6 +262,117 @@ test overshoot_pct-5 {a flat signal is an error} -body {
     meas::overshoot_pct $t $v 200e-9
 } -returnCodes error -match glob -result {meas: *no step*}
 
+# ---- step_response ----------------------------------------------------------------------------
+
+test step_response-1 {CM step of +5 mV, zeta 0.5: 16.3 % and +5 mV} -body {
+    lassign [step2 0.9 0.905 10e6 0.5 300e-9] t v
+    lassign [meas::step_response $t $v 300e-9 2e-6 0.2e-6] os step
+    list [near $os $os05 0.002] [near $step 0.005 0.001]
+} -result {ok ok}
+
+test step_response-2 {the same step falling: 16.3 % and -5 mV} -body {
+    lassign [step2 0.905 0.9 10e6 0.5 300e-9] t v
+    lassign [meas::step_response $t $v 300e-9 2e-6 0.2e-6] os step
+    list [near $os $os05 0.002] [near $step -0.005 0.001]
+} -result {ok ok}
+
+test step_response-3 {a first-order edge of 1 V: no overshoot, step 1 V} -body {
+    lassign [exp_edge 0.0 1.0 50e-9 400e-9] t v
+    lassign [meas::step_response $t $v 400e-9 2e-6 0.2e-6] os step
+    list [expr {$os < 1e-6}] [near $step 1.0 1e-4]
+} -result {1 ok}
+
+test step_response-4 {a slow tail (tau 1 us) still moving at the window's end is an error} -body {
+    lassign [exp_edge 0.0 1.0 1e-6 400e-9] t v
+    meas::step_response $t $v 400e-9 2e-6 0.2e-6
+} -returnCodes error -match glob -result {meas: not settled*}
+
+test step_response-5 {a signal still drifting before the step is an error} -body {
+    lassign [exp_edge 0.0 1.0 100e-9 0.0] t v
+    meas::step_response $t $v 300e-9 2e-6 0.2e-6
+} -returnCodes error -match glob -result {meas: not steady*}
+
+test step_response-6 {a flat signal is an error} -body {
+    lassign [exp_edge 0.9 0.9 100e-9 200e-9] t v
+    meas::step_response $t $v 400e-9 2e-6 0.2e-6
+} -returnCodes error -match glob -result {meas: no step*}
+
+test step_response-7 {a tail longer than the window is an error} -body {
+    lassign [exp_edge 0.0 1.0 50e-9 400e-9] t v
+    meas::step_response $t $v 400e-9 0.5e-6 0.2e-6
+} -returnCodes error -match glob -result {meas: TAIL*}
+
+# ---- noise_shares -----------------------------------------------------------------------------
+
+test noise_shares-1 {3 and 4 uV: 36 % and 64 %, nothing in other} -body {
+    set s [meas::noise_shares {xa.m1 3e-6 xb.m2 4e-6} {input *.m1 output *.m2}]
+    list [near [dict get $s input] 36.0 1e-9] [near [dict get $s output] 64.0 1e-9] [dict get $s other]
+} -result {ok ok 0.0}
+
+test noise_shares-2 {the same contributions in the other order} -body {
+    set s [meas::noise_shares {xb.m2 4e-6 xa.m1 3e-6} {input *.m1 output *.m2}]
+    list [near [dict get $s input] 36.0 1e-9] [near [dict get $s output] 64.0 1e-9]
+} -result {ok ok}
+
+test noise_shares-3 {the first matching pattern takes a name, case aside; the rest is other} -body {
+    set s [meas::noise_shares {XG1.MD1 1.0 xg1.m1p 1.0 rsrc 1.0 xg1.mdx 1.0} {deg *.md* pair *.m1*}]
+    list [near [dict get $s deg] 50.0 1e-9] [near [dict get $s pair] 25.0 1e-9] [near [dict get $s other] 25.0 1e-9]
+} -result {ok ok ok}
+
+test noise_shares-4 {no contributions is an error} -body {
+    meas::noise_shares {} {input *}
+} -returnCodes error -match glob -result {meas: no noise*}
+
+test noise_shares-5 {a garbled value is an error} -body {
+    meas::noise_shares {xa.m1 abc} {input *}
+} -returnCodes error -match glob -result {meas: *}
+
+test noise_shares-6 {an odd pattern list is an error} -body {
+    meas::noise_shares {xa.m1 1e-6} {input}
+} -returnCodes error -match glob -result {meas: patterns*}
+
+# ---- regress and sigma ------------------------------------------------------------------------
+
+# y = 2 + 3 x1 - 0.5 x2 exactly, on columns that are not aligned with each other
+set x1 {0.1 0.4 -0.3 0.8 1.1 -0.7 0.25}
+set x2 {1.0 -2.0 0.5 0.3 -1.2 2.2 0.9}
+set yfit {}
+foreach a $x1 b $x2 {lappend yfit [expr {2.0 + 3.0 * $a - 0.5 * $b}]}
+
+test regress-1 {an exact plane: intercept 2, slopes 3 and -0.5} -body {
+    lassign [meas::regress $yfit [list $x1 $x2]] c b1 b2
+    list [near $c 2.0 1e-9] [near $b1 3.0 1e-9] [near $b2 -0.5 1e-9]
+} -result {ok ok ok}
+
+test regress-2 {the columns in the other order give the slopes in that order} -body {
+    lassign [meas::regress $yfit [list $x2 $x1]] c b1 b2
+    list [near $b1 -0.5 1e-9] [near $b2 3.0 1e-9]
+} -result {ok ok}
+
+test regress-3 {a constant column is an error} -body {
+    meas::regress $yfit [list $x1 [lrepeat 7 1.0]]
+} -returnCodes error -match glob -result {meas: singular*}
+
+test regress-4 {fewer samples than coefficients is an error} -body {
+    meas::regress {1 2 3} [list {1 2 3} {3 1 2}]
+} -returnCodes error -match glob -result {meas: 3 samples*}
+
+test regress-5 {a garbled value is an error} -body {
+    meas::regress {1 2 x 4} [list {1 2 3 4}]
+} -returnCodes error -match glob -result {meas: *}
+
+test sigma-1 {sigma of 2 4 4 4 5 5 7 9 with n - 1: 2.138} -body {
+    near [meas::sigma {2 4 4 4 5 5 7 9}] 2.13809 1e-5
+} -result ok
+
+test sigma-2 {the same values reversed} -body {
+    near [meas::sigma {9 7 5 5 4 4 4 2}] 2.13809 1e-5
+} -result ok
+
+test sigma-3 {one value is an error} -body {
+    meas::sigma {3}
+} -returnCodes error -match glob -result {meas: sigma of 1*}
+
 # ---- worst_max / worst_min --------------------------------------------------------------------
 
 test worst-1 {worst_max of 9.95 10.07 9.81} -body {
