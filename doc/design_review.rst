@@ -1,33 +1,247 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Each case below was found by reading the plan and the specification; the project ran the
-shortest simulation that would show it and kept the case as a row of its own configuration
-(``signoff/mentune.toml``) where it held. The review of the first round (R1 to R9) is in
-``docs/review.md``.
+Mentune's plan was reviewed three times: the plan itself (R1 to R9), the landed first cut (R10 to
+R17) and the revised plan (R18 to R22). A second reading of the plan added two cases of its own
+(S1, S2). Each finding below was shown by a worked case or a run; the table gives its severity,
+the fix built into the design and the test or run that covers it, with that run's figure.
 
-1. Butterworth passband between 1 MHz and the cutoff
-----------------------------------------------------
+Unless a row says otherwise, figures come from ``signoff run signoff/mentune.toml`` as run by
+``.ci/run`` on a clean clone of commit 41a62c2, with both transconductor cells extracted from their layout (``parasitics = "c"``) and
+every other block simulated from its schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
+R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each at that corner's own trim code.
+Crossing figures come from ``make crossings`` (section 2) and the per-block mismatch split from
+``tools/mc_split.tcl`` on the 30 samples of the sign-off run (section 3); the 300-sample run
+(``make mc300``) was not run for this release.
 
-*Held.* The rows read the gain only at DC, 1 MHz, the -3 dB point and 40 MHz, so a biquad with
-the wrong Q passes them once the trim has moved the cutoff back to 10 MHz. The trim bench now also
-prints ``bw_dev_db``, the largest deviation (in magnitude) of the response at the trimmed code
-from the ideal fourth-order Butterworth of the same cutoff, between 100 kHz and 10 MHz, and the
-project row ``butterworth`` holds it to 0.5 dB at every corner. The case itself is a planted fault
-(``tests/faults/biquad2_caps_swapped.patch``: biquad2 given biquad1's capacitors, swapped): with
-it, the trim at tt still finds 10.04 MHz at code 9 and a DC gain of -0.53 dB (the unfaulted
-filter: 9.97 MHz at code 8, -0.51 dB), but ``bw_dev_db`` is 1.16 dB against 0.10 dB unfaulted
-(trim bench, tt, run on a patched copy), and the row fails.
-At ff_hot the unfaulted filter itself misses the row (see ``signoff/pending``): parasitic Q
-errors at a corner escape the other rows in the same way, as the case said.
+1. Review table
+---------------
 
-2. Wake-up measured at the typical code rather than the code in use
---------------------------------------------------------------------
+The severities are: high (a locked row fails or the circuit stops working), medium (a row is
+met only by chance or at one corner), low (a figure or a bench misleads).
 
-*Held.* The wakeup bench is a command bench that calls the shared trim search first and wakes the
-macro at that corner's code (trim codes 8 at tt, 14 at ss_cold and 4 at ff_hot in the sign-off
-run of this release); the function bench already did. The sequencer's counts (N_BIAS = 20, N_CM = 14)
-are sized from the tt run so far, where VTUNE recovers from the kick of the CM release within
-1 mV by ready. At ss_cold VTUNE is still 20.5 mV from its final value at ready, so the counts
-are not yet sized from the slowest corner, and the crossings have not been run: both stay on the
-pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - R1
+     - VTUNE referred to ground instead of the degeneration's source: at one code fc spans 0.67x to 1.5x over corners, more than the string reaches.
+     - high
+     - tune_dac stacks its string on a replica half-cell (input device at VCM, degeneration units on VTUNE), so the overdrive is ITUNE x R_tap.
+     - trim_code row: codes 16 / 21 / 9 at tt / ss_cold / ff_hot; crossings 5 to 28 (section 2).
+   * - R2
+     - The bias chain sets the cutoff spread: sigma(IREF) of 2 to 4 % moves fc one for one.
+     - high
+     - Reference pair and mirror of 300 um2 units with degenerated PMOS mirror (bias_ref), ITUNE mirror of 1024 um2 (bias_dist).
+     - cutoff_mismatch row: 0.56 % sigma/mean over 30 samples (limit 1.5 %). bias_mc: sigma(IREF) 0.55 % (30 samples), 0.63 % (100); sigma(ITUNE/IREF) 0.35 %.
+   * - R3
+     - Offset roll-up of eight cells: sqrt(8) x 2.5 mV, 7.1 mV at the output.
+     - medium
+     - Cell offset budget 1.4 mV with large output sources in halves and their own resistors.
+     - offset row: 4.08 mV sigma over 30 samples (limit 8). Cell alone 1.34 mV over 60 samples (gm_cell_mc deck, tt).
+   * - R4
+     - The constant-gm current spreads 6 to 16 uA, not +-25 %.
+     - medium
+     - IREF left uncompensated; mirrors and sources sized for both ends; the cell's output sources follow a replica of the main current.
+     - startup bench IREF: 10.0 / 6.15 / 16.0 uA (tt / ss_cold / ff_hot at 1.7 V); crossings 6.15 to 16.0 uA.
+   * - R5
+     - Headroom at ff, 85 C, 1.7 V: sources in triode, cell gain 20 dB, 0.8 dB loss a biquad.
+     - high
+     - Output PMOS at L = 4 um, replica-set source current, VCM 0.95 V.
+     - dc_gain row at 1.7 and 1.9 V: +0.11 to +0.35 dB; crossings at most +0.44 dB (ss_lowrc_hv). Cell DC gain 37.2 dB at ff_hot (gm_cell.toml).
+   * - R6
+     - The input cell's gain follows the input CM: +-50 mV gives +-1.3 dB.
+     - medium
+     - VCM exported; input CM range VCM +-20 mV; degeneration overdrive of 0.4 V or more lowers the slope.
+     - dc_gain row, worst over VCM and VCM +-20 mV at 1.7, 1.8 and 1.9 V: +0.11 to +0.35 dB.
+   * - R7
+     - Start-up and wake-up benches would pass a stuck circuit.
+     - high
+     - startup prints no value unless the final IREF is in 5..18 uA; wakeup none unless the final CM is within 30 mV of VCM; tests of flat signals.
+     - Planted fault bias_ref_startup_gate_grounded: caught by the faults check of the CI run; tcltest cases settle_time-5, first_above-3, step_response-6.
+   * - R8
+     - ready from fixed counts can precede settling.
+     - high
+     - Counts N_BIAS = 16 and N_CM = 11: ready at 1.48 us, 1.2 times the slowest VTUNE settling to 1 mV over corners and crossings (1.21 us at ff_highrc_lv).
+     - ready_cm row: at most 0.006 mV; ready_vtune row: at most 0.015 mV. The crossings ran with N_CM = 8 (ready at 1.33 us): at most 0.43 mV of VTUNE error (ff_highrc_lv).
+   * - R9
+     - At ff_hot the trimmed degeneration nears saturation and IM3 degrades.
+     - medium
+     - Degeneration overdrive at the drain end of at least 0.4 V at every trimmed code (units W = 1.7, L = 3).
+     - im3 row: -67.3 / -64.7 / -68.7 dBc (stretch row -50 met). Overdrive at trim 0.55 / 0.41 / 0.66 V (two biquads, ideal bias).
+   * - R10
+     - cmstep ran at the typical code and read a slow drift as overshoot; a cell without CMFB would read 0 %.
+     - high
+     - cmstep is a command bench at the trimmed code, from a settled operating point, with final taken after the tail and a steadiness check; it prints cm_shift_mv_per_ua, held by the project row cm_shift.
+     - cm_shift row: 8.2 / 7.2 / 8.9 mV/uA (limit 10). Planted fault gm_cell_cmfb_removed: not yet a clean catch: 11.95 mV/uA at tt on a patched copy (scratch cmstep), but the faulted filter latches at ss_cold, where the bench errors, and the faults check of the CI run counts no catch (pending). cm_stability: see R13.
+   * - R11
+     - The wake-up chain is slow: VTUNE a high-impedance tap, mirror gates charged by 10 uA, node pairs parked at VDD in hold.
+     - high
+     - VTUNE driver (time constant 13 to 17 ns into 6 pF), start boosts on the bias lines and on each cell's PMOS bias node, CM loops running during hold.
+     - wakeup row: 1.48 us at every corner (limit 2, budget 1.6); tune_dac_dc: VTUNE within 1 mV 0.17 to 0.24 us after ITUNE settles.
+   * - R12
+     - The output devices make most of the noise: the row needs k = 1.24 with no margin.
+     - high
+     - k = 1.35 (g = 337 uS), source and sink noise power cut by 53 % against the first cut.
+     - noise row: 245 / 203 / 287 uVrms (limit 350, budget 320). The output devices' share is still 61 % (pending, gm_cell_output_noise_share).
+   * - R13
+     - Weak CM loops: node pairs +12 / -13 / +50 mV off VCM, and the DC gain leans on the error.
+     - high
+     - CMFB on every node pair with the sources following the main current, so the sinks carry only a margin.
+     - Node-pair CM error within 5.4 mV of VCM (two biquads, ideal bias); wakeup cm_final_err_mv notes. cm_stability row: 13.2 / 20.8 / 13.7 % at tt / ss_cold / ff_hot; ss_cold is missed after three attempts (pending).
+   * - R14
+     - Cell DC gain 33 dB and input-CM slope leave no room for the DC gain row.
+     - medium
+     - Output PMOS at L = 4 um; degeneration overdrive of 0.4 V or more; each biquad's g1 is gm_cell_in, 1.5 % stronger, which centres the DC loss.
+     - Cell DC gain 38.6 / 40.0 / 37.2 dB (gm_cell.toml, extracted); dc_gain row met (R5).
+   * - R15
+     - Typical code 8 of 31; top codes starve the cells at ss_cold 1.9 V.
+     - high
+     - String re-centred (typical code 16); sources follow the main current; VCM from the reference.
+     - trim_code row 16 / 21 / 9; crossings 5 (ss_lowrc_hv) to 28 (ff_highrc_lv), all inside 2..29.
+   * - R16
+     - The offset row met only within its sampling error (7.74 mV).
+     - medium
+     - Cell offset 1.34 mV (budget 1.4).
+     - offset row 4.08 mV over 30 samples; the 300-sample run (make mc300) was not run for this release (pending).
+   * - R17
+     - No per-block breakdown of the cutoff spread; the reference's pair is 14 um2.
+     - medium
+     - mc prints each sample's IREF, ITUNE, VTUNE, VCM and IB1..IB8 as notes; tools/mc_split.tcl splits the spread; the pair and mirror are 300 um2 units.
+     - tools/mc_split.tcl on the 30 samples of the sign-off run (section 3): IREF 0.350 %, cells and capacitors 0.322 % of 0.56 %.
+   * - R18
+     - 40 dB of cell gain does not fit at ff, 85 C, 1.7 V.
+     - medium
+     - Target 35 dB there with the DC loss centred by gm_cell_in.
+     - Cell DC gain 35.9 dB at ff, 85 C, 1.7 V (gm_cell_op deck, schematic); dc_gain row at ff_hot 1.7 V +0.12 dB.
+   * - R19
+     - A string fed from its top needs 1.8 to 2.0 V at ff, 85 C.
+     - high
+     - ITUNE steered into the selected tap through its own switch, the tap sensed through a second switch.
+     - tune_dac_dc: ITUNE pin at most 1.63 V at ff_hot_lv (65 mV below VDD) and 1.34 V at ss_cold_hv.
+   * - R20
+     - An open-loop hold lets node A run to a rail.
+     - high
+     - CM_HOLD only equalises each node pair; the CM loops run during hold.
+     - ready_cm row at most 0.023 mV; wakeup cm_err_at_ready notes of every node pair.
+   * - R21
+     - Re-centring alone does not keep the top codes alive at ss_cold 1.9 V.
+     - high
+     - VCM 0.95 V from a Vgs multiplier on the reference (0.93 to 1.00 V over corners, +-2.2 mV over 1.7 to 1.9 V).
+     - dc_gain row at ss_cold 1.9 V met; crossing ss_cold_hv: code 20, 9.98 MHz.
+   * - R22
+     - The fc sigma roll-up gave the cells the wrong weight.
+     - medium
+     - Cell Gm sigma budget 0.4 %.
+     - Cell Gm sigma 0.076 % over 60 samples (gm_cell_mc deck, tt); cutoff_mismatch 0.55 %.
+   * - S1
+     - Butterworth passband between 1 MHz and the cutoff is not held by any locked row.
+     - medium
+     - trim prints bw_dev_db; the project row butterworth holds it to 0.5 dB.
+     - butterworth row 0.07 / 0.15 / 0.02 dB; planted fault biquad2_caps_swapped: caught by the faults check of the CI run at every corner.
+   * - S2
+     - Wake-up measured at the typical code rather than the code in use.
+     - medium
+     - wakeup and function call the trim search first.
+     - wakeup at codes 16 / 21 / 9; crossings at their own codes.
+
+2. Crossings
+------------
+
+``make crossings`` ran each block's shortest bench at the six crossings of
+``tools/crossings.toml``: ss at -40 C with 1.9 V (ss_cold_hv), ff at 85 C with 1.7 V (ff_hot_lv),
+ss devices with low R and C at -40 C (ss_lowrc, 1.7 and 1.9 V) and ff devices with high R and C
+at 85 C (ff_highrc, 1.7 and 1.9 V), 24 runs, all of which finished. Most runs used the extracted
+cells with the CMFB pairs at W = 4 and the sequencer with N_CM = 8 (ready at 1.33 us), as before
+the last two changes of this release; the trim and wake-up runs at ss_cold_hv were rerun with the
+released W = 3 cells and N_CM = 11 (ready at 1.48 us). No block stopped working and no row was missed, so no corner was added; the
+slowest VTUNE settling (1.21 us to 1 mV at ff_highrc_lv) set the sequencer's counts (R8). The CM
+step bench (cmstep) was not run at the crossings.
+The table below gives the figures of the rows that those benches feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (us)
+     - Trim code, fc (MHz)
+     - DC gain (dB)
+     - Butterworth (dB)
+     - VTUNE at code 31 (V)
+     - Wake-up (us)
+     - At ready: CM, VTUNE (mV)
+   * - ss_cold_hv
+     - 0.49
+     - 20, 10.00
+     - +0.35
+     - 0.18
+     - 1.330
+     - 1.48
+     - 0.010, 0.020
+   * - ff_hot_lv
+     - 0.60
+     - 10, 9.97
+     - +0.12
+     - 0.04
+     - 1.623
+     - 1.33
+     - 0.053, 0.177
+   * - ss_lowrc_lv
+     - 0.40
+     - 6, 10.03
+     - +0.36
+     - 0.05
+     - 1.451
+     - 1.33
+     - 0.003, 0.006
+   * - ss_lowrc_hv
+     - 0.29
+     - 5, 9.98
+     - +0.44
+     - 0.06
+     - 1.455
+     - 1.33
+     - 0.000, 0.001
+   * - ff_highrc_lv
+     - 0.53
+     - 28, 9.97
+     - +0.09
+     - 0.09
+     - 1.598
+     - 1.33
+     - 0.060, 0.430
+   * - ff_highrc_hv
+     - 0.39
+     - 27, 9.96
+     - +0.10
+     - 0.10
+     - 1.655
+     - 1.33
+     - 0.008, 0.037
+
+3. Mismatch split
+-----------------
+
+The split below comes from ``tclsh tools/mc_split.tcl`` on the 30 samples of the sign-off run
+(tt, typical code). The cutoff's spread is taken apart by least squares on each sample's IREF,
+ITUNE/IREF and VTUNE residual, and the offset by biquad.
+
+::
+
+    Cutoff spread over 30 samples at tt (sigma/mean, %), split by least squares on each sample's
+    IREF, ITUNE/IREF and VTUNE residual (VTUNE less its fit on ln ITUNE):
+      total                             0.558
+      reference (IREF)                  0.350
+      ITUNE mirror                      0.205
+      tune_dac (replica, driver)        0.209
+      cells and capacitors (the rest)   0.322
+    Output offset over 30 samples (sigma, mV):
+      total                             4.076
+      biquad 1 (its output)             2.491
+      biquad 2 (added)                  2.942
+

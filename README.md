@@ -10,88 +10,107 @@ outputs) and feedback (a difference pair comparing each output with VCM). A cons
 current-mirror distribution and a 5-bit res_high_po tuning string bias it; it has a power-down and
 a sequenced wake-up (a SystemVerilog sequencer on a 20 MHz clock).
 
-This release is the first cut: the whole circuit on transistors, schematic only (no layout yet),
-judged at the typical, slow-cold and fast-hot corners. What is not met or not built yet is listed,
-with its figures, in `signoff/pending`.
+This release is the second cut: the whole circuit on transistors, closed at the typical,
+slow-cold and fast-hot corners, with the transconductor drawn in Magic (DRC and LVS clean) and
+simulated from its extracted layout inside the filter. What is not met or not built yet is
+listed, with its figures, in `signoff/pending`.
 
 ```
  TUNE[4:0] -------------------------------+
                                           v
- +----------+ IREF +-----------+ ITUNE +-----------+ VTUNE
+ +----------+ IREF +-----------+ ITUNE +-----------+ VTUNE (driven)
  | bias_ref |----->| bias_dist |------>| tune_dac  |---------------+
  | const-gm |      | mirrors,  |--VCM->| replica,  |               |
- +----------+      | VCM       |       | string,   |               |
-                   +-----------+       | TG tree   |               |
-                        | IB1..IB8, VCM +-----------+               |
- BIAS_EN, CM_HOLD ------+-----------------------+-------------------+--> every gm_cell
+ +----------+      | VCM,      |       | string,   |               |
+                   | start     |       | switches, |               |
+                   | boosts    |       | driver    |               |
+                   +-----------+       +-----------+               |
+                        | IB1..IB8, VCM                            |
+ BIAS_EN, CM_HOLD ------+-----------------------+-------------------+--> every transconductor
                                                 v
- INP/INN --> [ biquad1: g11 g12 g13 g14, C11 C12 ] --> [ biquad2: g21..g24, C21 C22 ] --> OUTP/OUTN
-                                                                          (1 pF/side; VCM exported)
- mentune_seq (SystemVerilog, 20 MHz): en -> bias_en; N_BIAS cycles -> cm_hold low; N_CM cycles -> ready
+ INP/INN --> [ biquad1: g11* g12 g13 g14, C11 C12 ] --> [ biquad2: g21* g22 g23 g24, C21 C22 ] --> OUTP/OUTN
+             (* gm_cell_in, the others gm_cell)                            (1 pF/side; VCM exported)
+ mentune_seq (SystemVerilog, 20 MHz): en -> bias_en; N_BIAS = 16 cycles -> cm_hold low; N_CM = 11 cycles -> ready
 ```
 
 ## Results
 
-All figures: `signoff run signoff/mentune.toml` of this release, **schematic** (every leaf cell
-simulated from its xschem netlist with estimated wire loads; no layout), at tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, -40 C, res/cap high) and ff_hot (ff, 1.9 V, 85 C, res/cap low), each at that
-corner's own trim code (8, 14 and 4). Mismatch rows: 30 fixed-seed samples at tt, at the typical
-code 8. Noise is from .noise. "open" rows are in `signoff/pending`.
+The table gives every row of `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean
+clone of commit 41a62c2 (later commits change documents and the crossings' make rule only). The two
+transconductor cells (gm_cell, gm_cell_in) are simulated **extracted** from their layout (Magic,
+capacitance); bias_ref, bias_dist and tune_dac are **schematic** with estimated wire loads. Each
+corner runs at its own trim code: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high),
+ff_hot (ff, 1.9 V, 85 C, R and C low). The mismatch rows use 30 fixed-seed samples at tt at the
+typical code 16. Noise is from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| cutoff (MHz) | 9.8 .. 10.2 | 9.973 | 9.895 | 9.990 | met |
-| cutoff mismatch, sigma/mean | <= 1.5 % | 2.39 % | | | open |
-| output offset, sigma (mV) | <= 8 | 7.74 | | | met |
-| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -56.1 | -60.7 | -54.8 | met (stretch met) |
-| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 361 | 289 | 389 | open |
-| wake-up to CM within 10 mV and ready (us) | <= 2 | 1.83 | 1.84 | no value (final CM 50 mV off VCM) | open |
-| power (mW) | <= 12 at tt | 7.44 | | | met |
-| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.13 | met (stretch) |
-| function: 1 MHz gain (dB) | -1 .. 1 at tt | -0.21 | | | met |
-| function: 40 MHz rejection (dB) | >= 40 | 48.0 | 49.4 | 45.0 | met |
-| CM step overshoot (%) | <= 20 | 9.2 | 79.4 | 13.7 | open |
-| reference start-up (us) | <= 1 | 0.30 | 0.29 | 0.31 | met |
+| cutoff (MHz) | 9.8 .. 10.2 | 10.033 | 10.047 | 10.083 | met |
+| cutoff mismatch, sigma/mean | <= 1.5 % | 0.56 % | | | met |
+| output offset, sigma (mV) | <= 8 | 4.08 | | | met |
+| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -67.3 | -64.7 | -68.7 | met (stretch met) |
+| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 245 | 203 | 287 | met |
+| wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | met |
+| power (mW) | <= 12 at tt | 8.35 | | | met |
+| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.071 | met (stretch) |
+| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.08 | | | met |
+| function: 40 MHz rejection (dB) | >= 40 | 47.7 | 47.6 | 47.5 | met |
+| CM step overshoot (%) | <= 20 | 13.2 | 20.8 | 13.7 | open (three attempts) |
+| reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | met |
 | Verilog-A model cutoff error | <= 3 % | not built | | | open |
 | sequencer bench, reset test, slack, routing | 0 / 0 / >= 0 / 0 | not built | | | open |
-| trim code (project row) | 2 .. 29 | 8 | 14 | 4 | met |
-| DC gain, worst of VCM and +-20 mV (dB; project row) | -0.5 .. 0.5 at 1.7 and 1.9 V too | -0.51 | -0.86 | -0.55 | open |
-| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.10 | 0.12 | 0.64 | open |
-| output CM error at ready (mV; project row) | <= 10 | 0.11 | 10.5 | 0.005 | open |
-| VTUNE error at ready (mV; project row) | <= 1 | 0.006 | 20.5 | 0.012 | open |
+| trim code (project row) | 2 .. 29 | 16 | 21 | 9 | met |
+| DC gain, worst of VCM and +-20 mV at 1.7, 1.8, 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.35 | +0.14 | met |
+| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.07 | 0.15 | 0.02 | met |
+| CM shift, worst node pair (mV/uA; project row) | <= 10 | 8.2 | 7.2 | 8.9 | met |
+| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.002 | 0.006 | 0.002 | met |
+| VTUNE error at ready (mV; project row) | <= 1 | 0.004 | 0.015 | 0.004 | met |
 
-The DC gain row's worst values over 1.7, 1.8 and 1.9 V: tt -0.51 dB; ss_cold -0.86 dB (at 1.9 V the
-cells run out of current and no cutoff is found); ff_hot -0.55 dB. Planted faults: a start-up
-device of the reference tied off is caught by the startup bench; biquad2 with biquad1's capacitors
-swapped gives 1.16 dB on the Butterworth row at tt (it can only be judged at every corner once the
-row is met unfaulted).
+The drawn cell has its own configuration, `signoff/gm_cell.toml` (kind analog): Magic and KLayout
+DRC with zero errors, a netgen LVS match for gm_cell and gm_cell_in, and the cell's DC gain,
+extracted, at each corner's trimmed VTUNE (38.6, 40.0 and 37.2 dB at tt, ss_cold and ff_hot; at least
+35 dB). Its result is SIGNOFF PASS.
+
+Planted faults, each a patch applied to a copy: the reference's start-up device tied off (caught
+by bias_startup), biquad2 given biquad1's capacitors (caught by butterworth at every corner), the
+CMFB pairs left out of gm_cell (cm_shift reads 11.95 mV/uA at tt, but the faulted filter
+latches at ss_cold, so the faults check counts no catch and the fault is on the pending list) and,
+in the layout, the D diode's source
+stripe on D's own track (caught by LVS).
 
 ## Build and test
 
-    make          # netlists every xschem leaf cell into build/xschem and compiles the sequencer for d_cosim
+    make          # netlists every xschem leaf cell, draws gm_cell and gm_cell_in (build/layout) and
+                  # compiles the sequencer for d_cosim
     make test     # tcltest cases of the measurement code, then `signoff run` on each configuration in
                   # signoff/, then the open list signoff/pending
 
-`make optables` prints the operating-point tables quoted in `docs/review.md`.
+Targets outside `make test`: `make optables` (operating-point tables), `make mc300` (300 mismatch
+samples and the per-block split of the cutoff and offset spread), `make -j4 crossings` (each
+block's shortest bench at the six crossing corners of `tools/crossings.toml`) and
+`make doc/gm_cell_layout.png` (the drawn cell, Magic under Xvfb with netpbm).
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice
-(with XSPICE d_cosim), xschem, Icarus Verilog, Tcl and the sky130A kit under `$PDK_ROOT`. Its last
-line is the verdict: only **SIGNOFF PASS** is signed off. This release ends in SIGNOFF OPEN: every
-failing item is on the pending list.
+(with XSPICE d_cosim), xschem, Magic, Icarus Verilog, Tcl and the sky130A kit under `$PDK_ROOT`.
+Its last line is the verdict: only **SIGNOFF PASS** is signed off. This release ends in SIGNOFF
+OPEN for `signoff/mentune.toml`: every failing item is on the pending list.
 
 ## Files
 
-- `xschem/` leaf cells: `gm_cell.sch` (written directly in xschem's text format, no generator), `bias_ref.sch` and `bias_dist.sch`
-  (generated by `tools/gen_bias_cells.py`), `tune_dac.sch` (generated by `tools/gen_tune_dac.tcl`)
-- `netlist/` the hand-written SPICE above them: `biquad.spice`, `mentune.spice` (with the typical
-  corner's trim code, `mentune_tt_code`)
+- `xschem/` leaf cells: `gm_cell.sch` and `gm_cell_in.sch` (generated by `tools/gen_gm_cell.tcl`),
+  `bias_ref.sch` and `bias_dist.sch` (generated by `tools/gen_bias_cells.tcl`), `tune_dac.sch`
+  (generated by `tools/gen_tune_dac.tcl`)
+- `layout/gm_cell.tcl` the Magic script that draws gm_cell and gm_cell_in; `layout/gm_cell_png.tcl`
+  their picture
+- `netlist/` the hand-written SPICE above the cells: `biquad.spice`, `mentune.spice` (with the
+  typical corner's trim code, `mentune_tt_code`)
 - `rtl/mentune_seq.sv` the wake-up sequencer; `mk/seq.mk` compiles it for ngspice's d_cosim
 - `benches/` decks and command benches; `tcl/meas.tcl` (measurement code), `tcl/trim.tcl` (the trim
-  search), `tcl/bench.tcl` (what the command benches share)
+  search), `tcl/bench.tcl` (what the command benches share); `tools/mc_split.tcl` (mismatch split)
 - `tests/` tcltest cases (`tests/cases/` their inputs), `tests/faults/` planted faults
-- `signoff/` the configuration, the copy of the locked limits, `pending`
-- `docs/review.md` review table and operating points, `docs/failures.md` design failures,
-  `doc/design_review.rst` the second review's cases
+- `signoff/` the configurations, the copy of the locked limits, `pending`
+- `doc/design_review.rst` the review table (R1 to R22 and the second review's cases) with the
+  crossings, `doc/failures.md` design failures, `doc/gm_cell_layout.png` the drawn cell
 
 ## References
 

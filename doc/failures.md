@@ -91,3 +91,62 @@ showed them; "scratch" means a design run outside the sign-off configuration.
     current sets ITUNE and so fc one for one, and its pair and mirror are far from 0.4 %. The bias
     cells' mirror units had been mult= copies, which share one mismatch draw and so read a smaller
     area than drawn; they are now fingers of one device. Open (pending, cutoff_mismatch).
+
+## Second cut: corners, mismatch and the drawn cell
+
+Entries 23 to 26 above were mended in this cut by the VTUNE driver (23), the k = 1.35 cell with
+replica-tracked output sources (24, 25) and the larger reference (26); the figures of the fixes
+are in `doc/design_review.rst`.
+
+27. **bias_ref start-up of 2.5 us at ss_cold** once its pair and mirror were enlarged to 100 um2 or
+    more for sigma(IREF): the loop's slow mode is gate area against current. A level-shifted PMOS
+    diode made it 2.1 us and the loop three times more sensitive to mismatch. Fix: degenerated
+    PMOS mirror and a 13.3 uA core with eight 300 um2 NMOS units (startup bench: 0.45 us at
+    ss_cold, sigma(IREF) 0.55 % over 30 samples, bias_mc). Still over the 0.3 us budget.
+28. **Start boost of the bias lines hung half on for 0.5 us** when its sensor threshold was 85 % of
+    the line current, and a 2/0.5 boost device spiked ITUNE to 100 uA. Fix: threshold at 65 %,
+    boost devices 1/0.5 (bias_settle, ss_cold: ITUNE within 1 % at 0.65 us).
+29. **tune_dac bench hang: the tap driven to 10 V** by an ideal ITUNE source once the string was cut
+    at power-down. Fix: the bench feeds ITUNE from a PMOS mirror with real compliance.
+30. **VTUNE driver wake-up of 0.85 us**: its bias came from VCM, and its first stage slewed 1 V
+    through the Miller capacitor. A boost triggered from the fold node rang in a limit cycle.
+    Fix: bias from VDD through a switched resistor, a small comparator that helps only while the
+    tap is 30 mV above VTUNE, and a tail below the PMOS source current (at ss_cold both fold
+    nodes had collapsed, 0.68 us). tune_dac_dc: 0.24 us to 1 mV after ITUNE at ss_cold.
+31. **gm_cell sink resistors of 10, 3.1 and 2.2 kohm** (against output-device noise) limited the
+    sinks below the source current at the top codes: the filter latched (node A low, B high) or
+    oscillated in CM. Capacitors from the outputs to D made ss_cold unstable, and sinks at
+    L = 1.5 overshot 40 % at ss_cold. Kept: 1.8 kohm and L = 1. The output devices' noise share
+    stays near 61 % (pending).
+32. **Latched operating point at the top of the VTUNE range at 1.7 V** (tt above 1.75 V, ss_cold
+    above 1.55 V, VTUNE sweep of the two biquads with ideal bias). Those VTUNE values lie beyond
+    each corner's top code (tune_dac_dc: 1.55 V at tt, 1.32 V at ss_cold).
+33. **Metal3 minimum area** (Magic and KLayout DRC) on spines of nets with a single track.
+    Fix: every spine at least 0.6 um long.
+34. **The first cut's 79 % CM overshoot at ss_cold was a measurement fault**: the old cmstep took
+    the last sample of a still-drifting node as final, at the typical code. The command bench at
+    the trimmed code, with final taken after the tail settles, read 4.7 % on the first-cut cell
+    at ss_cold (cmstep, scratch run on the first-cut tree).
+35. **mc gave no cutoff in 29 of 30 samples** (sign-off run): the AC's operating point failed
+    Newton, gmin and source stepping, and ngspice's fallback, a transient operating point, takes
+    each PWL source at time 0, where BIAS_EN is low, so the macro sat in power-down (-334 dB).
+    Fix: benches/mc.sp holds BIAS_EN high and CM_HOLD low from t = 0 before its AC (alter of
+    the PWL sources). The trim search's decks have static enables and were not affected.
+36. **With the cells extracted the cutoff fell about 5 % and Q1 rose to 0.589** (two biquads with
+    ideal bias, tt, VTUNE 1.288 V): the drawn cells' wiring loads biquad 1's node A most. Fix: the
+    MIMs refitted in three AC runs with the extracted cells (Q1 0.541, Q2 1.308, both f0 at
+    10.0 MHz); butterworth row 0.05 dB at tt afterwards (sign-off run of commit d67ffef).
+37. **gm_cell_in with a 3 % core over-centred the DC gain**: +0.32 dB at VCM against -0.22 dB with
+    equal cells (trim bench, tt, extracted); the core's current and CMFF move with it, so 3 % of
+    width gave about 6 % of g1. Fix: a 1.5 % core.
+38. **CM step overshoot of 24.5 % at ss_cold with the extracted cells** where the schematic cells
+    read 17.1 % (cmstep, CMFB pairs W = 4): biquad 1's node A, loaded by three cells' CMFB, rings
+    more once the cells' wiring capacitance is in. CMFB pairs at W = 3 read 20.65 %. Open
+    (pending, cm_stability, three attempts).
+39. **Sequencer counts sized from the three corners (N_CM = 8, ready at 1.33 us) were 1.10 times
+    the slowest VTUNE settling found at the crossings** (1.21 us to 1 mV at ff, 85 C, 1.7 V, high
+    R and C; make crossings). Fix: N_CM = 11, ready at 1.48 us.
+40. **The planted CMFB fault is no clean catch**: with the CMFB pairs left out, cm_shift reads
+    11.95 mV/uA at tt (limit 10), but at ss_cold the node pairs latch and the trim search finds no
+    cutoff, so the cmstep bench errors and the faults check of the CI run counts no catch. Open
+    (pending, mentune:faults:gm_cell_cmfb_removed).
