@@ -18,7 +18,13 @@ namespace eval ::cmstep {
 }
 
 bench::main {
-    lassign [trim::search] code fc
+    # a filter that no code trims (a node pair latched) is still stepped, at the typical code
+    if {[catch {trim::search} res]} {
+        puts "note: trim found no code: $res"
+        set code $::trim::start
+    } else {
+        lassign $res code fc
+    }
     set L [bench::deck "cmstep at code $code" -code $code]
 
     # CM current steps, 1 ns edges, the same current into both sides of a pair

@@ -7,7 +7,7 @@ R17) and the revised plan (R18 to R22). A second reading of the plan added two c
 the fix built into the design and the test or run that covers it, with that run's figure.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/mentune.toml`` as run by
-``.ci/run`` on a clean clone of commit 41a62c2, with both transconductor cells extracted from their layout (``parasitics = "c"``) and
+``.ci/run`` on a clean clone on 2026-12-24 (the release commit of this step), with both transconductor cells extracted from their layout (``parasitics = "c"``) and
 every other block simulated from its schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
 R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each at that corner's own trim code.
 Crossing figures come from ``make crossings`` (section 2) and the per-block mismatch split from
@@ -78,7 +78,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - cmstep ran at the typical code and read a slow drift as overshoot; a cell without CMFB would read 0 %.
      - high
      - cmstep is a command bench at the trimmed code, from a settled operating point, with final taken after the tail and a steadiness check; it prints cm_shift_mv_per_ua, held by the project row cm_shift.
-     - cm_shift row: 8.2 / 7.2 / 8.9 mV/uA (limit 10). Planted fault gm_cell_cmfb_removed: not yet a clean catch: 11.95 mV/uA at tt on a patched copy (scratch cmstep), but the faulted filter latches at ss_cold, where the bench errors, and the faults check of the CI run counts no catch (pending). cm_stability: see R13.
+     - cm_shift row: 8.2 / 7.2 / 8.9 mV/uA (limit 10). Planted fault gm_cell_cmfb_removed: caught by the faults check of the CI run (cm_shift 11.95 mV/uA at tt; 8.64 at ss_cold, where no code trims and cmstep steps the typical code; 8.99 at ff_hot; cmstep on patched copies). cm_stability: see R13.
    * - R11
      - The wake-up chain is slow: VTUNE a high-impedance tap, mirror gates charged by 10 uA, node pairs parked at VDD in hold.
      - high

@@ -36,7 +36,7 @@ listed, with its figures, in `signoff/pending`.
 ## Results
 
 The table gives every row of `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean
-clone of commit 41a62c2 (later commits change documents and the crossings' make rule only). The two
+clone on 2026-12-24 (the release commit of this step). The two
 transconductor cells (gm_cell, gm_cell_in) are simulated **extracted** from their layout (Magic,
 capacitance); bias_ref, bias_dist and tune_dac are **schematic** with estimated wire loads. Each
 corner runs at its own trim code: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high),
@@ -73,10 +73,10 @@ extracted, at each corner's trimmed VTUNE (38.6, 40.0 and 37.2 dB at tt, ss_cold
 
 Planted faults, each a patch applied to a copy: the reference's start-up device tied off (caught
 by bias_startup), biquad2 given biquad1's capacitors (caught by butterworth at every corner), the
-CMFB pairs left out of gm_cell (cm_shift reads 11.95 mV/uA at tt, but the faulted filter
-latches at ss_cold, so the faults check counts no catch and the fault is on the pending list) and,
-in the layout, the D diode's source
-stripe on D's own track (caught by LVS).
+CMFB pairs left out of gm_cell (caught by cm_shift at tt, 11.95 mV/uA against 10; the faulted
+filter trims to code 31 at tt and ff_hot and to no code at ss_cold, where cmstep steps it at the
+typical code and reads 8.64 mV/uA) and, in the layout, the D diode's source stripe on D's own
+track (caught by LVS).
 
 ## Build and test
 

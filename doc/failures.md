@@ -135,7 +135,7 @@ are in `doc/design_review.rst`.
 36. **With the cells extracted the cutoff fell about 5 % and Q1 rose to 0.589** (two biquads with
     ideal bias, tt, VTUNE 1.288 V): the drawn cells' wiring loads biquad 1's node A most. Fix: the
     MIMs refitted in three AC runs with the extracted cells (Q1 0.541, Q2 1.308, both f0 at
-    10.0 MHz); butterworth row 0.05 dB at tt afterwards (sign-off run of commit d67ffef).
+    10.0 MHz); butterworth row 0.05 dB at tt afterwards (a sign-off run during this work).
 37. **gm_cell_in with a 3 % core over-centred the DC gain**: +0.32 dB at VCM against -0.22 dB with
     equal cells (trim bench, tt, extracted); the core's current and CMFF move with it, so 3 % of
     width gave about 6 % of g1. Fix: a 1.5 % core.
@@ -146,7 +146,9 @@ are in `doc/design_review.rst`.
 39. **Sequencer counts sized from the three corners (N_CM = 8, ready at 1.33 us) were 1.10 times
     the slowest VTUNE settling found at the crossings** (1.21 us to 1 mV at ff, 85 C, 1.7 V, high
     R and C; make crossings). Fix: N_CM = 11, ready at 1.48 us.
-40. **The planted CMFB fault is no clean catch**: with the CMFB pairs left out, cm_shift reads
-    11.95 mV/uA at tt (limit 10), but at ss_cold the node pairs latch and the trim search finds no
-    cutoff, so the cmstep bench errors and the faults check of the CI run counts no catch. Open
-    (pending, mentune:faults:gm_cell_cmfb_removed).
+40. **The planted CMFB fault was no clean catch**: with the CMFB pairs left out, cm_shift reads
+    11.95 mV/uA at tt (limit 10), but at ss_cold the node pairs latch, the trim search finds no
+    cutoff and cmstep ended in an error, which the faults check counts as a crash, not a catch.
+    Fix: cmstep steps a filter that no code trims at the typical code, with a note; the faulted
+    filter then reads 8.64 mV/uA at ss_cold and 8.99 at ff_hot (code 31), and the row fails at tt
+    (cmstep on patched copies at each corner).
