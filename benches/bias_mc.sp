@@ -1,6 +1,8 @@
-* bias_mc: IREF, ITUNE and IB1..IB8 for a mismatch run of bias_ref and bias_dist
-* Run with --samples N. ITUNE feeds a source at 1.1 V (tap at the typical code), each IB a cell's
-* input diode. The loop starts from zero in the transient; values are read at 3 us.
+bias chain under mismatch
+* ==================================================================================================
+* bias_mc.sp: bias chain currents under mismatch
+* ==================================================================================================
+
 .option method=gear
 VDD vdd 0 {vdd}
 VEN en 0 pwl(0 0 0.2u 0 0.2002u {vdd})

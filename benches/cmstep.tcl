@@ -1,4 +1,7 @@
-# ---- cmstep.tcl: common-mode loop steps at the trimmed code ------------------------------------
+# ==================================================================================================
+# cmstep.tcl: common-mode loop steps at the trimmed code
+# ==================================================================================================
+
 source [file join [pwd] tcl trim.tcl]
 
 namespace eval ::cmstep {

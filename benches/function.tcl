@@ -1,12 +1,10 @@
-# function: the whole circuit woken by its sequencer (d_cosim, Icarus), at the corner's trimmed
-# code, with tones of 50 mV differential peak at 1 and 40 MHz from the start. After ready, a 2 us
-# window (whole cycles of both) gives gain_1mhz_db (against the 50 mV input) and rej_40mhz_db
-# (the 1 MHz gain minus the 40 MHz gain); t_ready_us and the code are notes. With no ready, no
-# figures.
+# ==================================================================================================
+# function.tcl: the woken filter passes 1 MHz, rejects 40 MHz
+# ==================================================================================================
 # The Icarus shim of d_cosim reports "time reversal" when ngspice rejects a step across one of its
-# output events (seen at ready's edge at ss_cold and ff_hot); the run goes on. The bench then
-# checks what such a slip could spoil: over the window BIAS_EN stays high, CM_HOLD low and ready
-# high, or the bench fails.
+# output events (seen at ready's edge at ss_cold and ff_hot), and the run goes on. The sequencer's
+# outputs are therefore checked over the whole window.
+
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc

@@ -1,10 +1,8 @@
 two biquads of gm_cell with ideal bias, trimmed to 10 MHz
-* ----------------------------------------------------------------------------------------------
-* gm_cell_filter.sp  filter of eight gm_cell with ideal bias sources
-* ----------------------------------------------------------------------------------------------
-* IB, VTUNE and VCM are ideal, so the figures belong to the cells and the capacitors alone.
-* MIM sides are the k = 1.35 values refitted for Q and w0 with this cell. ib is 10u at tt,
-* 6u at ss_cold and 16u at ff_hot.
+* ==================================================================================================
+* gm_cell_filter.sp: two biquads of gm_cell with ideal bias
+* ==================================================================================================
+
 .param ib=10u vcmv=0.95
 .param wa1=14.18 wb1=32.66 wa2=26.95 wb2=17.01
 .include $ROOT/netlist/biquad.spice

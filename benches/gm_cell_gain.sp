@@ -1,4 +1,8 @@
-* gm_cell_gain: DC gain and transconductance of one cell at the corner's trimmed VTUNE
+gm_cell DC gain at the trimmed VTUNE
+* ==================================================================================================
+* gm_cell_gain.sp: DC gain of one cell at the trimmed VTUNE
+* ==================================================================================================
+
 VDD vdd 0 {vdd}
 VCM vcm 0 0.95
 VTU vtune 0 {vtune}

@@ -1,10 +1,8 @@
 gm_cell offset and transconductance under mismatch
-* ----------------------------------------------------------------------------------------------
-* gm_cell_mc.sp  input offset and g of one gm_cell
-* ----------------------------------------------------------------------------------------------
-* Run with --samples (30 or 60). The outputs are held at VCM, so vos_mv is the input voltage that
-* nulls the differential output current, and gm_us is one side's output current per volt on
-* that side's input.
+* ==================================================================================================
+* gm_cell_mc.sp: offset and g of one gm_cell
+* ==================================================================================================
+
 .param ib=10u vt=1.288 vcmv=0.95
 
 VDD   vdd   0    {vdd}

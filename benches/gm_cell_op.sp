@@ -1,9 +1,9 @@
 gm_cell operating point and open-loop gain
-* ----------------------------------------------------------------------------------------------
-* gm_cell_op.sp  one gm_cell: bias currents and DC gain
-* ----------------------------------------------------------------------------------------------
-* Bench stimulus: IB, VTUNE and VCM are ideal. The values below are for tt; use ib=6u vt=1.202
-* at ss_cold and ib=16u vt=1.345 at ff_hot (trimmed VTUNE of the filter with ideal bias).
+* ==================================================================================================
+* gm_cell_op.sp: bias currents and DC gain of one gm_cell
+* ==================================================================================================
+* Values below are for tt; ib=6u vt=1.202 at ss_cold and ib=16u vt=1.345 at ff_hot.
+
 .param ib=10u vt=1.288 vcmv=0.95
 
 VDD   vdd   0    {vdd}

@@ -1,7 +1,7 @@
-# im3: trim, then a two-tone transient at the trimmed code: 4 and 4.5 MHz, 50 mV differential peak
-# each, on a 2 us window that holds whole cycles of both tones and of the products at 3.5 and
-# 5 MHz. Prints im3_dbc: the larger product against the weaker tone (the weaker tone's amplitude
-# and the code are notes).
+# ==================================================================================================
+# im3.tcl: two-tone intermodulation at the trimmed code
+# ==================================================================================================
+
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc

@@ -1,8 +1,8 @@
-* macro_tt_code.inc: what the plain decks (mc, cmstep) share: the macro at the typical corner's
-* trim code (mentune_tt_code of netlist/mentune.spice, which the deck includes first), its TUNE pins
-* driven through 1 kohm, the input driver's follower of VCM (the driving stage servos its CM to the
-* exported VCM), 1 pF per output side, and the wake-up: BIAS_EN at 100 ns, CM_HOLD released at
-* 0.8 us (200 ps edges, through 1 kohm; an operating point sees them awake).
+* ==================================================================================================
+* macro_tt_code.inc: macro at the typical code for plain decks
+* ==================================================================================================
+* BIAS_EN rises at 100 ns and CM_HOLD falls at 0.8 us, so an operating point sees both awake.
+
 .param c = {mentune_tt_code}
 VDD vdd 0 {vdd}
 Xdut vdd 0 inp inn outp outn vcm tune0 tune1 tune2 tune3 tune4 bias_en cm_hold mentune

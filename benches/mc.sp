@@ -1,4 +1,8 @@
-* mc: one mismatch sample of the whole macro at the typical code
+mentune mismatch sample at the typical code
+* ==================================================================================================
+* mc.sp: one mismatch sample of the whole macro
+* ==================================================================================================
+
 .include $ROOT/netlist/biquad.spice
 .include $ROOT/netlist/mentune.spice
 .include $ROOT/benches/macro_tt_code.inc

@@ -1,4 +1,7 @@
-# ---- mc_post.tcl: cutoff and bias chain of one mismatch sample -------------------------------
+# ==================================================================================================
+# mc_post.tcl: cutoff and bias chain of one mismatch sample
+# ==================================================================================================
+
 source [file join [pwd] tcl meas.tcl]
 
 if {[catch {

@@ -1,4 +1,7 @@
-# ---- noise.tcl: output noise at the trimmed code -----------------------------------------------
+# ==================================================================================================
+# noise.tcl: output noise and its device shares
+# ==================================================================================================
+
 source [file join [pwd] tcl trim.tcl]
 
 # device groups for the shares, first match wins; the names are the schematics' own, so with an

@@ -1,8 +1,8 @@
-# optable: operating-point table of the macro at the corner's trimmed code (design review R5,
-# R9): for each gm_cell of biquad 1 and 2, the input devices' overdrive, each current source's
-# Vds against 1.4 Vdsat, and the degeneration's VTUNE - Vt - Vs; for the bias cells their
-# mirrors' Vds/Vdsat. Not a sign-off bench (no row reads it): `make optables` runs it at tt,
-# ss_cold and at ff_hot with 1.7 V, and doc/design_review.rst quotes its tables.
+# ==================================================================================================
+# optable.tcl: operating-point table at the trimmed code
+# ==================================================================================================
+# Design bench with no row of its own (make optables).
+
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc

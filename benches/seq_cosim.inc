@@ -1,16 +1,9 @@
-* seq_cosim.inc: bench fixture (not IP) that runs the wake-up sequencer rtl/mentune_seq.sv in
-* ngspice through XSPICE d_cosim with Icarus (simulation="ivlng").
-* Needs build/seq/mentune_seq.vvp (`make`, rule in mk/seq.mk) and the parameter {vdd}.
-*
-* Ports: VDD VSS supplies of the bridges' levels; EN_A analog enable driven by the bench
-* (threshold VDD/2 against VSS); BIAS_EN, CM_HOLD the sequencer's outputs for the analog macro;
-* READY for measurement only. BIAS_EN and CM_HOLD are dac_bridges (0 to {vdd}, 200 ps edges) behind
-* 1 kohm; READY has 2 ns edges (see below).
-* Inside: a 20 MHz clock and a power-on reset (rst_n low for the first 100 ns).
-*
-* In a plain deck run by signoff, $ROOT below is the project's root and signoff links the vvp file
-* into the run folder (ngspice lowers the case of sim_args). A command bench must write the
-* .model line itself with a lower-case path of its own, e.g. a link ./seq.vvp in $SIGNOFF_DIR.
+* ==================================================================================================
+* seq_cosim.inc: sequencer in d_cosim for plain decks
+* ==================================================================================================
+* In a plain deck run by signoff, $ROOT is the project's root and signoff links the vvp file
+* into the run folder. ngspice lowers the case of sim_args: a command bench writes the .model
+* line itself with a lower-case path of its own (a link ./seq.vvp in $SIGNOFF_DIR).
 
 .subckt mentune_seq_cosim VDD VSS EN_A BIAS_EN CM_HOLD READY
 

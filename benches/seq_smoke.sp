@@ -1,9 +1,7 @@
 seq_smoke: the wake-up sequencer (RTL in d_cosim) driven by an analog enable
-* EN_A rises at 200 ns, falls at 3 us for 100 ns (shorter than the minimum off time), then rises
-* again. BIAS_EN and CM_HOLD carry 1 pF each. Figures: the wake-up timings from the first EN_A
-* edge, the off time of bias_en after the short low pulse, and the second wake-up.
-* Expected with the RTL defaults (N_BIAS = 16, N_CM = 11, N_OFF = 4 cycles of 50 ns): cm_hold
-* released 0.8 us after bias_en, ready 0.55 us later; bias_en low for at least 0.2 us.
+* ==================================================================================================
+* seq_smoke.sp: sequencer driven by an analog enable
+* ==================================================================================================
 
 .include seq_cosim.inc
 

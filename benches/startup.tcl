@@ -2,8 +2,7 @@
 # startup.tcl: start-up of bias_ref and bias_dist from zero
 # ==================================================================================================
 # t_start_us is printed only when the final IREF of every case lies in 5..18 uA, so a reference
-# that rests at zero current gives no value and fails its row. Times run from the end of a supply
-# ramp or from EN's rising edge to the last exit of IREF from 1 % of the case's final value.
+# that rests at zero current gives no value and fails its row.
 
 source [file join [pwd] tcl bench.tcl]
 

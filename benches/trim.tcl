@@ -1,7 +1,7 @@
-# trim: the corner's tuning code and what the filter does there.
-# Prints code, fc_mhz, gain_dc_db (the worst over input CM of VCM - 20 mV, VCM and VCM + 20 mV:
-# the value farthest from 0 dB) and bw_dev_db (the largest deviation, in magnitude, from the
-# ideal fourth-order Butterworth of the same cutoff between 100 kHz and 10 MHz).
+# ==================================================================================================
+# trim.tcl: the corner's tuning code and its response
+# ==================================================================================================
+
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc

@@ -1,9 +1,7 @@
 # ==================================================================================================
-# tune_dac_dc.tcl: tune_dac alone, codes, driver loop and power-down
+# tune_dac_dc.tcl: tune_dac alone: codes, driver loop, power-down
 # ==================================================================================================
-# ITUNE comes from a PMOS mirror like bias_dist's (W/L = 60, 960 um2), fed with the corner's
-# current (1/(mu R^2)), so the pin has a real compliance. VCM is the reference's 0.95 V. VTUNE
-# carries 6 pF of degeneration gates plus 150 fF of wire.
+# ITUNE comes from a PMOS mirror like bias_dist's, so the pin has a real compliance.
 
 set root [pwd]
 source [file join $root tcl meas.tcl]

@@ -1,13 +1,7 @@
-# wakeup: trim (so the macro wakes at the code that the corner uses), then from power-down the
-# sequencer (d_cosim, Icarus) wakes the macro: en rises at 1 us, supplies having ramped at t = 0.
-# Prints, from en's edge:
-#   t_wake_us              the later of ready and the output CM staying within 10 mV of final;
-#                          no value unless the final output CM is within VCM +- 30 mV
-#   cm_err_at_ready_mv     CM at ready against its final value, worst of the four node pairs
-#   vtune_err_at_ready_mv  VTUNE at ready against its final value
-#   p_mw                   active power of the macro (its VDD only) over the last 0.5 us
-#   ipd_ua                 power-down current over 0.6 .. 0.9 us
-# and as notes (no figures) cm_final_err_mv (final output CM against VCM), t_ready_us and the code.
+# ==================================================================================================
+# wakeup.tcl: wake-up from power-down by the sequencer
+# ==================================================================================================
+
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc

@@ -1,13 +1,6 @@
 # ==================================================================================================
-# gm_cell.tcl: Magic layout of the Lo-Hung transconductor
+# gm_cell.tcl: Magic layout of the transconductor
 # ==================================================================================================
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-# ../../layout/gm_cell.tcl (writes gm_cell.gds there).
-#
-# Every device is one of the kit's generated cells with its own guard ring, placed in rows. The
-# source and drain stripes of a row rise into the channel above it and its gate bars and guard
-# rings drop into the channel below, each onto a metal2 track of its net; a metal3 spine a net,
-# left of the rows, joins that net's tracks. Ports are labelled on the spines.
 
 drc off
 snap internal

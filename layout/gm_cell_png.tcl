@@ -1,8 +1,8 @@
 # ==================================================================================================
-# gm_cell_png.tcl: picture of the drawn cell for the documents
+# gm_cell_png.tcl: picture of the drawn cell
 # ==================================================================================================
-# Needs a display (Magic's plot styles come with one): make doc/gm_cell_layout.png runs it under
-# Xvfb, in build/layout, after the layout script.
+# Magic's plot styles need a display: make doc/gm_cell_layout.png runs this under Xvfb.
+
 gds read gm_cell.gds
 load gm_cell
 select top cell

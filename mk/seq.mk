@@ -1,6 +1,7 @@
-# The wake-up sequencer compiled by Icarus for ngspice's d_cosim (simulation="ivlng").
-# ngspice lowers the case of sim_args, so the output path is all lower case. The ivlng shim
-# (ivlng.so, ivlng.vpi) and libvvp come with the installed ngspice; nothing else is built.
+# ==================================================================================================
+# seq.mk: sequencer compiled for d_cosim
+# ==================================================================================================
+# ngspice lowers the case of sim_args, so the output path is all lower case.
 
 SEQ_VVP := build/seq/mentune_seq.vvp
 

@@ -1,13 +1,7 @@
-* biquad: one Gm-C biquad of four gm_cell instances (after Hori et al.), hand-written.
-*   C1 dVA/dt = g1 VIN - g2 VA - g3 VB ;  C2 dVB/dt = g4 VA
-*   H(0) = g1/g3 (about 1),  w0 = g/sqrt(C1 C2),  Q = sqrt(C1/C2) with four equal cells.
-* A negative transconductance is a cell with its inputs swapped. C1 and C2 are per side to ground:
-* each node pair carries a floating cap_mim_m3_1 as two anti-parallel halves (so both sides see the
-* same bottom-plate load), which counts twice per side, plus the cells' own node capacitance
-* (counted in the MIM sides, which were fitted in AC runs of the two biquads)
-* and an estimated wire load (20 fF + 0.1 fF/um of expected route) on each inter-cell net.
-* Parameters: wa, wb = side (um) of each square MIM half on node A and node B;
-*             cwa, cwb = estimated wire load per side on A and B.
+* ==================================================================================================
+* biquad.spice: one Gm-C biquad of four cells
+* ==================================================================================================
+
 .subckt biquad VDD VSS INP INN OUTP OUTN VTUNE VCM IB1 IB2 IB3 IB4 EN CM_HOLD
 + wa=13.0 wb=27.85 cwa=35f cwb=35f
 * g1: input into A; gm_cell_in is slightly stronger than g3, which centres the DC loss

@@ -1,13 +1,9 @@
-// mentune_seq: wake-up sequencer of the Mentune filter (20 MHz clock).
-//
-// On the synchronised enable, once the minimum off time has passed:
-//   bias_en = 1 at once; N_BIAS cycles later cm_hold = 0 (common-mode loop released);
-//   N_CM cycles after that ready = 1.
-// When the synchronised enable falls: ready = 0, cm_hold = 1 and bias_en = 0 at once, and bias_en
-// stays low for at least N_OFF cycles even if the enable returns sooner.
-// Reset (rst_n low) asserts asynchronously and is released synchronously: bias_en = 0, cm_hold = 1,
-// ready = 0, and the off time starts counting at the release.
-// Every output comes straight from a flop. Each count parameter must be 1 or more.
+// =================================================================================================
+// mentune_seq.sv: wake-up sequencer of the filter macro
+// =================================================================================================
+// rst_n asserts asynchronously and is released on the second clock edge; en is asynchronous and
+// passes a two-flop synchroniser.
+
 `timescale 1ns/1ps
 
 module mentune_seq #(

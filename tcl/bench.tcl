@@ -1,7 +1,6 @@
-# bench.tcl: what the command benches share: the deck around the macro, running ngspice, and the
-# figures they print. A command bench runs in the project's root with signoff's SIGNOFF_* set; it
-# writes its decks in $SIGNOFF_DIR, includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaf cells)
-# and the hand-written SPICE above them, and exits non-zero when a simulation fails.
+# ==================================================================================================
+# bench.tcl: deck, ngspice run and figures of command benches
+# ==================================================================================================
 
 namespace eval ::bench {
     variable root [pwd]

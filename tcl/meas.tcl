@@ -1,8 +1,7 @@
-# meas.tcl: the project's measurement code (Tcl 8.6, no packages).
-# Usage: source [file join $root tcl meas.tcl]; then call the procs of namespace ::meas.
-# Every proc takes plain doubles or lists of them and raises `error "meas: ..."` on bad input
-# (missing file, empty input, non-numeric field, NaN/inf, unequal lengths, fewer than 2 points,
-# abscissa not strictly increasing); a measurement that cannot be made is an error, never a value.
+# ==================================================================================================
+# meas.tcl: measurement procedures for the benches
+# ==================================================================================================
+# A measurement that cannot be made raises an error ("meas: ..."), never a value.
 
 namespace eval ::meas {
     namespace export read_table interp cross_3db resample dft_amp settle_time \

@@ -1,9 +1,6 @@
-# trim.tcl: the trim search, the one procedure that every bench which needs the corner's tuning
-# code calls (benches share no results: each finds the code itself, in its own run folder).
-#
-# The cutoff rises with the code (the string taps are ordered by overdrive), so two neighbouring
-# codes bracket 10 MHz. Each step of the search is one ngspice run: operating point, then AC of the whole macro (bias chain, string,
-# both biquads) from its input through 50 ohm per side to its 1 pF-loaded output.
+# ==================================================================================================
+# trim.tcl: the trim search and the Butterworth deviation
+# ==================================================================================================
 
 source [file join [file dirname [info script]] bench.tcl]
 

@@ -1,5 +1,6 @@
-# Runs every tests/*.test in its own tclsh and prints one closing line "N passed, N failed, N skipped".
-# Exits non-zero if any test failed, or if a test file ended without tcltest's totals line.
+# ==================================================================================================
+# all.tcl: runs every tcltest file
+# ==================================================================================================
 
 set here [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]

@@ -1,6 +1,6 @@
-# Tests of tcl/meas.tcl: each case is a signal with a known answer, checked tightly enough that a
-# factor of 2, a swapped edge or a swapped sign fails. Run alone (tclsh tests/meas.test) or from
-# tests/all.tcl.
+# ==================================================================================================
+# meas.test: tcltest cases of tcl/meas.tcl
+# ==================================================================================================
 
 package require tcltest 2.5
 namespace import ::tcltest::*

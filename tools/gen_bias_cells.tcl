@@ -1,12 +1,9 @@
 #!/usr/bin/env tclsh
 # ==================================================================================================
-# gen_bias_cells.tcl: types out bias_ref.sch and bias_dist.sch
+# gen_bias_cells.tcl: writes bias_ref.sch and bias_dist.sch
 # ==================================================================================================
-#   tclsh tools/gen_bias_cells.tcl [FOLDER]      (default: xschem beside this folder)
-#
-# Devices are placed on a grid of six columns, each with lab_pin labels on its pins and its reason
-# in a text below it. Labels are numbered in placement order; bias_ref keeps its start-up device
-# MS as the fourteenth part, so the planted fault's patch still finds MS's labels l49 to l52.
+# Labels are numbered in placement order. bias_ref keeps its start-up device MS as the
+# fourteenth part, so the planted fault's patch still finds MS's labels l49 to l52.
 
 set here   [file dirname [file normalize [info script]]]
 set folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. xschem]}]

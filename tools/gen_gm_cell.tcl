@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==================================================================================================
-# gen_gm_cell.tcl: types out xschem/gm_cell.sch, the transconductor
+# gen_gm_cell.tcl: writes the transconductor schematic
 # ==================================================================================================
 
 set here        [file dirname [file normalize [info script]]]

@@ -1,14 +1,7 @@
 #!/usr/bin/env tclsh
 # ==================================================================================================
-# gen_tune_dac.tcl: types out xschem/tune_dac.sch, the VTUNE generator
+# gen_tune_dac.tcl: writes the VTUNE generator schematic
 # ==================================================================================================
-#   tclsh tools/gen_tune_dac.tcl [OUTPUT]      (default: xschem/tune_dac.sch beside this folder)
-#
-# ITUNE is steered by a one-hot switch into tap k of a tapered res_high_po string and flows down
-# through the segments below it, the base resistor and the threshold diode MT into the replica
-# half-cell's source node SR. Tap k is sensed through its own transmission gate (no current, so
-# no drop) and buffered onto VTUNE. Then VTUNE - Vt - V(SR) = ITUNE x R_k + F, where F is MT's
-# overdrive plus its body effect, and V(SR) is the cells' source voltage Vs.
 
 set here [file dirname [file normalize [info script]]]
 set output_file [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. xschem tune_dac.sch]}]

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# ---- mc_split.tcl: per-block split of the cutoff and offset spread ----------------------------
-#   tclsh tools/mc_split.tcl RUN_FOLDER     (the --out folder of `signoff sim ... mc --samples N`)
+# ==================================================================================================
+# mc_split.tcl: per-block split of cutoff and offset spread
+# ==================================================================================================
+
 source [file join [file dirname [file normalize [info script]]] .. tcl meas.tcl]
 
 set run [lindex $argv 0]
