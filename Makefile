@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test clean optables mc300 crossings
+.PHONY: all netlists layout test clean optables mc300 crossings seq-tb
 all: netlists layout
 
 # Parts of the build that live with their sources (the sequencer's compile for d_cosim, ...).
@@ -51,6 +51,11 @@ test: all
 	tclsh tests/all.tcl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (open rows and parts)"; cat signoff/pending
+
+# The sequencer's self-checking testbench by hand, built and run in build/seq_tb (signoff runs the
+# same script as the bench seq_tb).
+seq-tb:
+	tclsh benches/seq_tb.tcl
 
 # Operating-point tables (design review R5, R9) at tt, ss_cold and ff_hot at 1.7 V; doc/design_review.rst
 # quotes them. Not part of `make test`.
