@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test clean optables mc300 crossings seq-tb
+.PHONY: all netlists layout test clean optables mc300 crossings seq-tb flow
 all: netlists layout
 
 # Parts of the build that live with their sources (the sequencer's compile for d_cosim, ...).
@@ -70,6 +70,13 @@ optables: all
 mc300: all
 	signoff sim signoff/mentune.toml mc --corner tt --samples 300 --out build/mc300
 	tclsh tools/mc_split.tcl build/mc300 | tee build/mc300/split.txt
+
+# The sequencer through the stock OpenROAD flow on sky130hd into build/flow (the seq_flow bench
+# reruns it from an empty folder). Yosys's abc hangs when TERM is unset or dumb and TMPDIR is a
+# long path, so both are set. Not part of `make test`.
+FLOW_HOME ?= /opt/orfs/flow
+flow:
+	TMPDIR=/tmp TERM=xterm $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk)
 
 # Each block's shortest bench at the crossings of the specification's ranges (tools/crossings.toml),
 # one run a corner and bench; a failing run is recorded, not fatal. The design review quotes
