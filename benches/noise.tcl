@@ -51,11 +51,12 @@ proc device_noise {out} {
 
 bench::main {
     lassign [trim::search] code fc
-    set L [bench::deck "noise at code $code" -code $code -inp {{ac 0.5}} -inn {{ac -0.5}}]
-    lappend L ".control" "op" "print v(xdut.vtune)"
-    lappend L "noise v(outp,outn) vip dec 40 100k 10meg 1" "setplot noise2" "print all"
-    lappend L "echo bench-done" ".endc"
-    set out [bench::run noise $L]
+    # in the search's own ngspice session, at the trimmed code
+    set C [trim::select $code]
+    lappend C "op" "print v(xdut.vtune)"
+    lappend C "noise v(outp,outn) vip dec 40 100k 10meg 1" "setplot noise1" "wrdata noise.density onoise_spectrum"
+    lappend C "setplot noise2" "print all"
+    set out [bench::session_do trim $C]
     set total [bench::value $out onoise_total]
     bench::figure vn_uvrms [expr {$total * 1e6}]
 

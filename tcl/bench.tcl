@@ -6,6 +6,7 @@ namespace eval ::bench {
     variable root [pwd]
     variable dir
     variable runs 0
+    variable sessions {}
 }
 source [file join $::bench::root tcl meas.tcl]
 
@@ -110,16 +111,7 @@ proc ::bench::run {name lines {tolerate {}}} {
     set rc [catch {exec ngspice -b $name.sp 2>@1} out]
     cd $cwd
     set f [open [file join $d $name.log] w]; puts $f $out; close $f
-    set checked $out
-    foreach tol $tolerate {
-        foreach line [regexp -all -inline -line -- "^.*$tol.*\$" $out] { puts "note: ngspice ($name): $line" }
-        regsub -all -line -- "^.*$tol.*\$" $checked {} checked
-    }
-    foreach pat {{^Error} {aborted} {doAnalyses} {singular matrix} {Timestep too small} {could not find a valid modelname} {ERROR}} {
-        if {[regexp -line -nocase -- $pat $checked]} {
-            error "bench: ngspice run $name failed ($pat); see [file join $d $name.log]"
-        }
-    }
+    check $name $out $tolerate
     if {$rc && ![regexp {bench-done} $out]} {
         error "bench: ngspice run $name exited with an error; see [file join $d $name.log]"
     }
@@ -127,6 +119,78 @@ proc ::bench::run {name lines {tolerate {}}} {
         error "bench: ngspice run $name did not finish its control block; see [file join $d $name.log]"
     }
     return $out
+}
+
+# Any ngspice error or aborted analysis in the output OUT of run NAME is an error; lines that match
+# a regular expression of TOLERATE are echoed as notes instead.
+proc ::bench::check {name out tolerate} {
+    set checked $out
+    foreach tol $tolerate {
+        foreach line [regexp -all -inline -line -- "^.*$tol.*\$" $out] { puts "note: ngspice ($name): $line" }
+        regsub -all -line -- "^.*$tol.*\$" $checked {} checked
+    }
+    foreach pat {{^Error} {aborted} {doAnalyses} {singular matrix} {Timestep too small}
+                 {could not find a valid modelname} {ERROR} {no such command}} {
+        if {[regexp -line -nocase -- $pat $checked]} {
+            error "bench: ngspice run $name failed ($pat); see [file join [dir] $name.log]"
+        }
+    }
+}
+
+# ---- ngspice sessions ---------------------------------------------------------------------------
+
+# Start ngspice in pipe mode on the deck LINES (no .control block), written as NAME.sp in the run
+# folder: the circuit is read and expanded once, then takes commands through bench::session_do.
+proc ::bench::session_open {name lines} {
+    variable sessions
+    set d [dir]
+    set f [open [file join $d $name.sp] w]; puts $f [join $lines \n]; puts $f ".end"; close $f
+    incr ::bench::runs
+    set cwd [pwd]
+    cd $d
+    set channel [open "|stdbuf -oL ngspice -p $name.sp 2>@1" r+]
+    cd $cwd
+    fconfigure $channel -buffering line
+    set log [open [file join $d $name.log] w]
+    dict set sessions $name [dict create channel $channel log $log marks 0]
+    session_do $name [list "set noaskquit"]
+}
+
+# Send COMMANDS (a list of ngspice commands) to session NAME and return its output up to their
+# end; checked as bench::run checks a run's output. A session that ends first is an error.
+proc ::bench::session_do {name commands {tolerate {}}} {
+    variable sessions
+    set channel [dict get $sessions $name channel]
+    set log [dict get $sessions $name log]
+    set marks [expr {[dict get $sessions $name marks] + 1}]
+    dict set sessions $name marks $marks
+    set mark "bench-mark-$marks"
+    foreach command $commands {puts $channel $command}
+    puts $channel "echo $mark"
+    set out {}
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+        if {$line eq $mark} {
+            flush $log
+            check $name $out $tolerate
+            return $out
+        }
+        append out $line \n
+    }
+    flush $log
+    error "bench: ngspice session $name ended before its commands did; see [file join [dir] $name.log]"
+}
+
+# End every session that is open.
+proc ::bench::session_close_all {} {
+    variable sessions
+    foreach name [dict keys $sessions] {
+        set channel [dict get $sessions $name channel]
+        catch {puts $channel quit; flush $channel}
+        catch {close $channel}
+        catch {close [dict get $sessions $name log]}
+    }
+    set sessions {}
 }
 
 # The value printed by ngspice as "NAME = VALUE" (print or meas); missing is an error.
@@ -146,7 +210,9 @@ proc ::bench::note {name value} { puts [format "note: %s %.6g" $name $value] }
 
 # Run BODY as a bench: any error is printed and ends the bench with exit 1.
 proc ::bench::main {body} {
-    if {[catch {uplevel #0 $body} msg opts]} {
+    set failed [catch {uplevel #0 $body} msg opts]
+    session_close_all
+    if {$failed} {
         puts stderr "bench error: $msg"
         puts stderr [dict get $opts -errorinfo]
         exit 1

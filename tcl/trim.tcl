@@ -9,23 +9,24 @@ namespace eval ::trim {
     variable start  16
     variable step   0.024
     variable cache
+    variable session 0
 }
 
 # AC response of the macro at CODE for each input CM offset in DCMS; returns a list of
-# {freqs magdb} pairs, one per offset. Also checks that the bias chain started (VTUNE up).
+# {freqs magdb} pairs, one per offset. Also checks that the bias chain started (VTUNE up). Every
+# code runs in one ngspice session (trim.sp), which alters the code pins and the input CM.
 proc ::trim::ac {code {dcms {0}}} {
-    # one run folder file set per code and set of offsets: ac_code8, ac_code8_cm-0.02_0.02, ...
+    # one file set per code and set of offsets: ac_code8.0.ac, ac_code8_cm-0.02_0.02.0.ac, ...
     set name ac_code$code[expr {$dcms eq {0} ? "" : "_cm[join $dcms _]"}]
-    set L [bench::deck "trim AC at code $code" -code $code -inp {{ac 0.5}} -inn {{ac -0.5}}]
-    lappend L ".control" "op" "print v(vcm) v(xdut.vtune) i(vdd)"
+    set C [select $code]
+    lappend C "op" "print v(vcm) v(xdut.vtune) i(vdd)"
     set k 0
     foreach dcm $dcms {
-        lappend L "alter @vip\[dc\] = $dcm" "alter @vin\[dc\] = $dcm"
-        lappend L "ac dec 40 1k 100meg" "let h = db(v(outp)-v(outn))" "wrdata $name.$k.ac h"
+        lappend C "alter @vip\[dc\] = $dcm" "alter @vin\[dc\] = $dcm"
+        lappend C "ac dec 40 1k 100meg" "let h = db(v(outp)-v(outn))" "wrdata $name.$k.ac h"
         incr k
     }
-    lappend L "echo bench-done" ".endc"
-    set out [bench::run $name $L]
+    set out [bench::session_do trim $C]
     set vt [bench::value $out v(xdut.vtune)]
     set vcm [bench::value $out v(vcm)]
     if {$vt < 0.3 || $vcm < 0.3} {
@@ -37,6 +38,24 @@ proc ::trim::ac {code {dcms {0}}} {
         lappend res [list $f $h]
     }
     return $res
+}
+
+# The session's commands that set CODE on the code pins and the nominal input CM; the session
+# (the macro with its AC input, as every AC and .noise bench drives it) starts at the first call.
+proc ::trim::select {code} {
+    variable session
+    if {!$session} {
+        set L [bench::deck "trim AC" -code $code -inp {{ac 0.5}} -inn {{ac -0.5}}]
+        bench::session_open trim $L
+        set session 1
+    }
+    set vdd [bench::vdd]
+    set C {}
+    for {set b 0} {$b < 5} {incr b} {
+        lappend C "alter @vt$b\[dc\] = [expr {(($code >> $b) & 1) * $vdd}]"
+    }
+    lappend C "alter @vip\[dc\] = 0" "alter @vin\[dc\] = 0"
+    return $C
 }
 
 # Response {F H} at CODE, at the nominal input CM; each code is simulated once per search.
