@@ -20,9 +20,9 @@ bench::main {
         lappend lets "let cm$k = (v($p)+v($n))/2"
         incr k
     }
-    lappend L ".save [join $saves] v(ready) v(vcm) v(xdut.vtune) i(vdd)"
+    lappend L ".save [join $saves] v(ready) v(vcm) v(xdut.vtune) i(vdd) v(bias_en) v(cm_hold)"
     lappend L ".control" "tran 1n $tend 0 1n uic" {*}$lets "let idd = -i(vdd)"
-    lappend L "wrdata wakeup.tran cm0 cm1 cm2 cm3 v(ready) v(xdut.vtune) v(vcm) idd" "echo bench-done" ".endc"
+    lappend L "wrdata wakeup.tran cm0 cm1 cm2 cm3 v(ready) v(xdut.vtune) v(vcm) idd v(bias_en) v(cm_hold)" "echo bench-done" ".endc"
     bench::run wakeup $L
     lassign [meas::read_table [file join [bench::dir] wakeup.tran]] t cm0 - cm1 - cm2 - cm - rdy - vt - vcm - idd
     set tr [meas::first_above $t $rdy [expr {$vdd / 2}]]
