@@ -51,11 +51,12 @@ proc device_noise {out} {
 
 bench::main {
     lassign [trim::search] code fc
-    # in the search's own ngspice session, at the trimmed code
+    # in the search's own ngspice session, at the trimmed code; a session numbers its plots across
+    # analyses, so the spectrum is the plot before the integrated noise
     set C [trim::select $code]
     lappend C "op" "print v(xdut.vtune)"
-    lappend C "noise v(outp,outn) vip dec 40 100k 10meg 1" "setplot noise1" "wrdata noise.density onoise_spectrum"
-    lappend C "setplot noise2" "print all"
+    lappend C "noise v(outp,outn) vip dec 40 100k 10meg 1" "setplot previous" "wrdata noise.density onoise_spectrum"
+    lappend C "setplot next" "print all"
     set out [bench::session_do trim $C]
     set total [bench::value $out onoise_total]
     bench::figure vn_uvrms [expr {$total * 1e6}]
