@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test clean optables mc300 crossings seq-tb flow
+.PHONY: all netlists layout test clean optables mc300 crossings seq-tb flow model-records
 all: netlists layout
 
 # Parts of the build that live with their sources (the sequencer's compile for d_cosim, ...).
@@ -92,3 +92,12 @@ build/crossings/%.txt: | all
 	@mkdir -p $(@D)
 	-signoff sim tools/crossings.toml $(lastword $(subst --, ,$*)) --corner $(firstword $(subst --, ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit $$? ($*)" >> $@
+
+# Model records at tt, ss_cold and ff_hot: cutoff over the 32 codes (transistor codes beside),
+# IM3 against tone amplitude (IIP3) and the output noise density from 10 kHz to 100 MHz, into
+# build/records/CORNER; doc/datasheet.md quotes them. Not part of `make test`.
+model-records: all
+	$(MAKE) -j3 record-tt record-ss_cold record-ff_hot
+	tclsh tools/records.tcl build/records | tee build/records/summary.txt
+record-%:
+	signoff sim signoff/mentune.toml model_records --corner $* --out build/records/$*
