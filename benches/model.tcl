@@ -9,6 +9,7 @@ bench::main {
     lassign [trim::response $code] f h
     set gain [lindex $h 0]
     set deviation [trim::butterworth_dev $f $h $fc]
+    set noise [model::transistor_noise $code]
 
     # model parameters at the same corner and code
     set cells [model::fixture $code]
@@ -23,7 +24,6 @@ bench::main {
     set model_fc [meas::cross_3db $model_f $model_h]
     set model_deviation [trim::butterworth_dev $model_f $model_h $model_fc]
     set error_pct [expr {100.0 * ($model_fc / $fc - 1.0)}]
-    set noise [model::transistor_noise $code]
 
     bench::figure fc_err_pct [expr {abs($error_pct)}]
     bench::figure gain_dc_db [lindex $model_h 0]

@@ -18,6 +18,13 @@ bench::main {
     foreach end {0 31} {trim::fc $end}
     set visited [lsort -integer [array names trim::cache]]
 
+    # transistor noise density at the trimmed code, while the search's session is open
+    set C [trim::select $code]
+    lappend C "noise v(outp,outn) vip dec 10 10k 100meg" "setplot previous"
+    lappend C "wrdata transistor_noise.density onoise_spectrum"
+    bench::session_do trim $C
+    lassign [meas::read_table [file join [bench::dir] transistor_noise.density]] ft transistor_density
+
     # cutoff over every code: cell Y parameters in one fixture run, the model filter in one run
     set codes {}
     for {set c 0} {$c < 32} {incr c} {lappend codes $c}
@@ -71,11 +78,6 @@ bench::main {
 
     # output noise density, 10 kHz to 100 MHz, model and transistors at the trimmed code
     lassign [model::noise_density $card $vcm 10e3 100e6] f model_density
-    set C [trim::select $code]
-    lappend C "noise v(outp,outn) vip dec 10 10k 100meg" "setplot previous"
-    lappend C "wrdata transistor_noise.density onoise_spectrum"
-    bench::session_do trim $C
-    lassign [meas::read_table [file join [bench::dir] transistor_noise.density]] ft transistor_density
     set rows {}
     foreach fi $f mi $model_density ti $transistor_density {
         lappend rows [list [format %.4g $fi] [format %.4g [expr {$mi * 1e9}]] [format %.4g [expr {$ti * 1e9}]]]

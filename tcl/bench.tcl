@@ -102,6 +102,8 @@ proc ::bench::deck {title args} {
 # TOLERATE is a list of regular expressions for ngspice messages that the calling bench has
 # answered for itself (it checks their consequence); each such line is echoed as a note.
 proc ::bench::run {name lines {tolerate {}}} {
+    # an idle session holds a whole macro in memory: end it first
+    session_close_all
     set d [dir]
     set sp [file join $d $name.sp]
     set f [open $sp w]; puts $f [join $lines \n]; puts $f ".end"; close $f
@@ -179,6 +181,12 @@ proc ::bench::session_do {name commands {tolerate {}}} {
     }
     flush $log
     error "bench: ngspice session $name ended before its commands did; see [file join [dir] $name.log]"
+}
+
+# Whether session NAME is open.
+proc ::bench::session_exists {name} {
+    variable sessions
+    return [dict exists $sessions $name]
 }
 
 # End every session that is open.

@@ -9,7 +9,6 @@ namespace eval ::trim {
     variable start  16
     variable step   0.024
     variable cache
-    variable session 0
 }
 
 # AC response of the macro at CODE for each input CM offset in DCMS; returns a list of
@@ -40,14 +39,13 @@ proc ::trim::ac {code {dcms {0}}} {
     return $res
 }
 
-# The session's commands that set CODE on the code pins and the nominal input CM; the session
-# (the macro with its AC input, as every AC and .noise bench drives it) starts at the first call.
+# The session's commands that set CODE on the code pins and the nominal input CM. The session
+# (the macro with its AC input, as every AC and .noise bench drives it) starts at the first call,
+# and again after a batch run of the bench has ended it.
 proc ::trim::select {code} {
-    variable session
-    if {!$session} {
+    if {![bench::session_exists trim]} {
         set L [bench::deck "trim AC" -code $code -inp {{ac 0.5}} -inn {{ac -0.5}}]
         bench::session_open trim $L
-        set session 1
     }
     set vdd [bench::vdd]
     set C {}
