@@ -5,6 +5,9 @@
 
 // One transconductor from (xp, xn) into (yp, yn): i = gm v + gm3 v^3 with v = V(xp, xn), half of
 // i onto each side, and its input noise (white level vn, flicker corner fc) carried through gm.
+// Each biquad, in differential voltages, with C and g a side's capacitance and conductance:
+//   C_A dvA/dt = g1 vin - g2 vA - g3 vB - g_A vA
+//   C_B dvB/dt = g4 vA - g_B vB
 `define transconductor(xp, xn, yp, yn, gm, gm3, vn, fc, white, flicker) \
     I(yn, yp) <+ 0.5 * ((gm) * V(xp, xn) + (gm3) * V(xp, xn) * V(xp, xn) * V(xp, xn)); \
     I(yn, yp) <+ white_noise(0.25 * (gm) * (gm) * (vn) * (vn), white); \
