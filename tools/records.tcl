@@ -19,7 +19,12 @@ proc record {top corner name} {
     return [lindex $found 0]
 }
 
-set corners {tt ss_cold ff_hot}
+# a corner whose run gave no record is named, and the summary exits non-zero at its end
+set corners {}
+set missing {}
+foreach corner {tt ss_cold ff_hot} {
+    if {[catch {record $top $corner cutoff_codes.txt}]} {lappend missing $corner} else {lappend corners $corner}
+}
 foreach corner $corners {
     lassign [meas::read_table [record $top $corner cutoff_codes.txt]] - model
     lassign [meas::read_table [record $top $corner transistor_codes.txt]] code transistor beside err
@@ -29,7 +34,7 @@ foreach corner $corners {
     puts "== $corner"
     puts [format "  model cutoff: code 0 %.3f MHz, code 31 %.3f MHz" [lindex $model 0] [lindex $model end]]
     foreach c $code t $transistor m $beside e $err {
-        puts [format "  code %2d: model %.3f MHz, transistors %.3f MHz, model error %+.2f %%" $c $m $t $e]
+        puts [format "  code %2.0f: model %.3f MHz, transistors %.3f MHz, model error %+.2f %%" $c $m $t $e]
     }
     foreach a $amp d $dbc i $iip3 {
         puts [format "  two tones of %.1f mV each: model IM3 %.1f dBc, IIP3 %.0f mV" $a $d $i]
@@ -49,3 +54,6 @@ for {set c 0} {$c < 32} {incr c} {
     puts $f [join $row { }]
 }
 close $f
+
+foreach corner $missing {puts "== $corner: no record (its model_records run gave none)"}
+exit [expr {[llength $missing] > 0}]
