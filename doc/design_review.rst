@@ -12,7 +12,7 @@ every other block simulated from its schematic, at tt (1.8 V, 27 C), ss_cold (ss
 R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each at that corner's own trim code.
 Crossing figures come from ``make crossings`` (section 2) and the per-block mismatch split from
 ``tools/mc_split.tcl`` on the 30 samples of the sign-off run (section 3); the 300-sample run
-(``make mc300``) was not run for this release.
+(``make mc300``, 2026-12-24) gives 0.610 % and 3.94 mV, split in ``doc/datasheet.md``, section 8.
 
 1. Review table
 ---------------
@@ -108,7 +108,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - The offset row met only within its sampling error (7.74 mV).
      - medium
      - Cell offset 1.34 mV (budget 1.4).
-     - offset row 4.08 mV over 30 samples; the 300-sample run (make mc300) was not run for this release (pending).
+     - offset row 4.08 mV over 30 samples; the 300-sample run (make mc300, 2026-12-24) gives 3.94 mV.
    * - R17
      - No per-block breakdown of the cutoff spread; the reference's pair is 14 um2.
      - medium

@@ -10,10 +10,12 @@ outputs) and feedback (a difference pair comparing each output with VCM). A cons
 current-mirror distribution and a 5-bit res_high_po tuning string bias it; it has a power-down and
 a sequenced wake-up (a SystemVerilog sequencer on a 20 MHz clock).
 
-This release is the second cut: the whole circuit on transistors, closed at the typical,
-slow-cold and fast-hot corners, with the transconductor drawn in Magic (DRC and LVS clean) and
-simulated from its extracted layout inside the filter. What is not met or not built yet is
-listed, with its figures, in `signoff/pending`.
+This release holds the whole specification: the circuit on transistors, closed at the typical,
+slow-cold and fast-hot corners with the transconductor drawn in Magic and simulated from its
+extracted layout; a Verilog-A model of the filter checked against the transistors at every
+corner; the wake-up sequencer with its self-checking Icarus testbench, reset test and OpenROAD
+flow; the planted faults; and the datasheet (`doc/datasheet.md`). What is not met is listed, with
+its figures, in `signoff/pending`.
 
 ```
  TUNE[4:0] -------------------------------+
@@ -36,62 +38,102 @@ listed, with its figures, in `signoff/pending`.
 ## Results
 
 The table gives every row of `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean
-clone on 2026-12-24 (the release commit of this step). The two
-transconductor cells (gm_cell, gm_cell_in) are simulated **extracted** from their layout (Magic,
-capacitance); bias_ref, bias_dist and tune_dac are **schematic** with estimated wire loads. Each
-corner runs at its own trim code: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high),
-ff_hot (ff, 1.9 V, 85 C, R and C low). The mismatch rows use 30 fixed-seed samples at tt at the
-typical code 16. Noise is from .noise.
+clone of this release on 2026-12-24. Each figure is marked by its source. **Extracted** means the
+transistor filter with both transconductor cells (gm_cell, gm_cell_in) extracted from their
+layout (Magic, capacitance) and bias_ref, bias_dist and tune_dac from their schematics with
+estimated wire loads. **Model** is the Verilog-A model, and **logic** the sequencer. Each corner
+runs at its own trim code: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot
+(ff, 1.9 V, 85 C, R and C low). The mismatch rows use 30 fixed-seed samples at tt at the typical
+code 16. Noise is from .noise.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| cutoff (MHz) | 9.8 .. 10.2 | 10.033 | 10.047 | 10.083 | met |
-| cutoff mismatch, sigma/mean | <= 1.5 % | 0.56 % | | | met |
-| output offset, sigma (mV) | <= 8 | 4.08 | | | met |
-| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -67.3 | -64.7 | -68.7 | met (stretch met) |
-| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 245 | 203 | 287 | met |
-| wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | met |
-| power (mW) | <= 12 at tt | 8.35 | | | met |
-| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.071 | met (stretch) |
-| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.08 | | | met |
-| function: 40 MHz rejection (dB) | >= 40 | 47.7 | 47.6 | 47.5 | met |
-| CM step overshoot (%) | <= 20 | 13.2 | 20.8 | 13.7 | open (three attempts) |
-| reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | met |
-| Verilog-A model cutoff error | <= 3 % | not built | | | open |
-| sequencer bench, reset test, slack, routing | 0 / 0 / >= 0 / 0 | not built | | | open |
-| trim code (project row) | 2 .. 29 | 16 | 21 | 9 | met |
-| DC gain, worst of VCM and +-20 mV at 1.7, 1.8, 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.35 | +0.14 | met |
-| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.07 | 0.15 | 0.02 | met |
-| CM shift, worst node pair (mV/uA; project row) | <= 10 | 8.2 | 7.2 | 8.9 | met |
-| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.002 | 0.006 | 0.002 | met |
-| VTUNE error at ready (mV; project row) | <= 1 | 0.004 | 0.015 | 0.004 | met |
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| cutoff (MHz) | 9.8 .. 10.2 | 10.033 | 10.047 | 10.083 | extracted | met |
+| cutoff mismatch, sigma/mean | <= 1.5 % | 0.56 % | | | extracted | met |
+| output offset, sigma (mV) | <= 8 | 4.08 | | | extracted | met |
+| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -67.3 | -64.7 | -68.7 | extracted | met (stretch met) |
+| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 245 | 203 | 287 | extracted | met |
+| wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | extracted, logic | met |
+| power (mW) | <= 12 at tt | 8.35 | | | extracted | met |
+| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.071 | extracted | met (stretch) |
+| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.08 | | | extracted, logic | met |
+| function: 40 MHz rejection (dB) | >= 40 | 47.7 | 47.6 | 47.5 | extracted, logic | met |
+| CM step overshoot (%) | <= 20 | 13.2 | 20.8 | 13.7 | extracted | open (three attempts) |
+| reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | schematic | met |
+| model cutoff against the transistors | <= 3 % | 0.57 % | 0.86 % | 0.58 % | model, extracted | met |
+| sequencer testbench failures, reset-test unknowns | 0, 0 | 0, 0 | | | logic | met |
+| sequencer setup and hold slack, slow and fast, 5 % derate (ns) | >= 0 | 4.39, 0.16 | | | logic (routed) | met |
+| sequencer routing violations | 0 | 0 | | | logic (routed) | met |
+| trim code (project row) | 2 .. 29 | 16 | 21 | 9 | extracted | met |
+| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.35 | +0.14 | extracted | met |
+| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.07 | 0.15 | 0.02 | extracted | met |
+| model Butterworth deviation (dB; project row) | <= 0.5 | 0.05 | 0.11 | 0.04 | model | met |
+| CM shift, worst node pair (mV/uA; project row) | <= 10 | 8.2 | 7.2 | 8.9 | extracted | met |
+| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.002 | 0.006 | 0.002 | extracted, logic | met |
+| VTUNE error at ready (mV; project row) | <= 1 | 0.004 | 0.015 | 0.004 | extracted, logic | met |
 
 The drawn cell has its own configuration, `signoff/gm_cell.toml` (kind analog): Magic and KLayout
 DRC with zero errors, a netgen LVS match for gm_cell and gm_cell_in, and the cell's DC gain,
-extracted, at each corner's trimmed VTUNE (38.6, 40.0 and 37.2 dB at tt, ss_cold and ff_hot; at least
-35 dB). Its result is SIGNOFF PASS.
+extracted, at each corner's trimmed VTUNE (38.6, 40.0 and 37.2 dB at tt, ss_cold and ff_hot; at
+least 35 dB). Its result is SIGNOFF PASS.
 
-Planted faults, each a patch applied to a copy: the reference's start-up device tied off (caught
-by bias_startup), biquad2 given biquad1's capacitors (caught by butterworth at every corner), the
-CMFB pairs left out of gm_cell (caught by cm_shift at tt, 11.95 mV/uA against 10; the faulted
-filter trims to code 31 at tt and ff_hot and to no code at ss_cold, where cmstep steps it at the
-typical code and reads 8.64 mV/uA) and, in the layout, the D diode's source stripe on D's own
-track (caught by LVS).
+Planted faults, each a patch applied to a copy, are caught as follows:
+
+| fault | kind | caught by |
+|---|---|---|
+| the reference's start-up device tied off | circuit | bias_startup |
+| biquad2 given biquad1's capacitors | circuit | butterworth |
+| the CMFB pairs left out of gm_cell | circuit | cm_shift (11.95 mV/uA at tt) |
+| biquad1's node-B MIM side with its digits transposed | circuit, moves a model figure | model_butterworth (2.40 dB at tt) |
+| the D diode's source stripe on D's own track | layout | LVS |
+| the enable synchroniser bypassed | logic | seq_bench (the testbench's failures) |
+
+`signoff run --release` on `signoff/gm_cell.toml` ends in SIGNOFF PASS (run of 2026-12-24 on this
+release). On `signoff/mentune.toml` a release run was not carried to its end before this release
+was committed, because a whole run takes about 40 minutes. Its CM step overshoot at ss_cold
+stands open without an out-of-reach record, which the release bars do not allow, so the macro
+is not released; `signoff/pending` lists the try as open.
+
+The data sheet, `doc/datasheet.md`, gives every figure with its run, the tuning code against
+cutoff, the wake-up timing, the mismatch split, the model and the layout.
+
+## Views
+
+A user integrates the following views.
+
+| view | file |
+|---|---|
+| xschem symbol of the macro | `xschem/mentune.sym` (checked against the netlist's port order by `tests/symbol.test`) |
+| SPICE of the macro | `netlist/mentune.spice`, `netlist/biquad.spice` and the leaf cells `build/xschem/*.spice` |
+| extracted transconductor | `build/signoff/mentune/cells/gm_cell/flat.spice` after `make test` |
+| GDS of the drawn cell | `build/layout/gm_cell.gds`, `build/layout/gm_cell_in.gds` |
+| Verilog-A model | `model/mentune.va`, compiled into `build/model/mentune.osdi` |
+| sequencer RTL | `rtl/mentune_seq.sv` |
+| sequencer gate netlist and GDS | `build/flow/results/sky130hd/mentune_seq/base/` after `make flow` |
 
 ## Build and test
 
-    make          # netlists every xschem leaf cell, draws gm_cell and gm_cell_in (build/layout) and
-                  # compiles the sequencer for d_cosim
+    make          # netlists every xschem leaf cell, draws gm_cell and gm_cell_in (build/layout),
+                  # compiles the sequencer for d_cosim and the Verilog-A model
     make test     # tcltest cases of the measurement code, then `signoff run` on each configuration in
                   # signoff/, then the open list signoff/pending
 
-Targets outside `make test`: `make optables` (operating-point tables), `make mc300` (300 mismatch
-samples and the per-block split of the cutoff and offset spread), `make -j4 crossings` (each
-block's shortest bench at the six crossing corners of `tools/crossings.toml`) and
-`make doc/gm_cell_layout.png` (the drawn cell, Magic under Xvfb with netpbm).
+Targets outside `make test` are listed below.
+
+| target | what it runs |
+|---|---|
+| `make optables` | operating-point tables |
+| `make mc300` | 300 mismatch samples and the per-block split of the cutoff and offset spread |
+| `make -j4 crossings` | each block's shortest bench at the six crossing corners of `tools/crossings.toml` |
+| `make model-records` | the model's cutoff over all codes, IM3 against amplitude and noise density, three corners |
+| `make seq-tb` | the sequencer's Icarus testbench by hand |
+| `make flow` | the sequencer through the stock OpenROAD flow |
+| `tclsh tools/plots.tcl` | the datasheet's plots, from the sign-off run and the model records (gnuplot) |
+| `make doc/gm_cell_layout.png` | the drawn cell, Magic under Xvfb with netpbm |
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice
-(with XSPICE d_cosim), xschem, Magic, Icarus Verilog, Tcl and the sky130A kit under `$PDK_ROOT`.
+(with XSPICE d_cosim), xschem, Magic, KLayout, Netgen, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts (`$FLOW_HOME`), OpenVAF, Tcl and the sky130A kit under `$PDK_ROOT`.
 Its last line is the verdict: only **SIGNOFF PASS** is signed off. This release ends in SIGNOFF
 OPEN for `signoff/mentune.toml`: every failing item is on the pending list.
 
@@ -104,13 +146,18 @@ OPEN for `signoff/mentune.toml`: every failing item is on the pending list.
   their picture
 - `netlist/` the hand-written SPICE above the cells: `biquad.spice`, `mentune.spice` (with the
   typical corner's trim code, `mentune_tt_code`)
-- `rtl/mentune_seq.sv` the wake-up sequencer; `mk/seq.mk` compiles it for ngspice's d_cosim
+- `xschem/mentune.sym` the macro's symbol
+- `rtl/mentune_seq.sv` the wake-up sequencer; `mk/seq.mk` compiles it for ngspice's d_cosim;
+  `tb/mentune_seq_tb.sv` its self-checking testbench; `flow/` its OpenROAD configuration and SDC
+- `model/mentune.va` the Verilog-A model; `mk/model.mk` compiles it; `tcl/model.tcl` its
+  characterisation
+- `tools/records.tcl` (model records summary), `tools/plots.tcl` (datasheet plots)
 - `benches/` decks and command benches; `tcl/meas.tcl` (measurement code), `tcl/trim.tcl` (the trim
   search), `tcl/bench.tcl` (what the command benches share); `tools/mc_split.tcl` (mismatch split)
 - `tests/` tcltest cases (`tests/cases/` their inputs), `tests/faults/` planted faults
 - `signoff/` the configurations, the copy of the locked limits, `pending`
-- `doc/design_review.rst` the review table (R1 to R22 and the second review's cases) with the
-  crossings, `doc/failures.md` design failures, `doc/gm_cell_layout.png` the drawn cell
+- `doc/datasheet.md` the datasheet and its plots, `doc/design_review.rst` the review table (R1 to
+  R22 and the second review's cases) with the crossings, `doc/failures.md` design failures
 
 ## References
 

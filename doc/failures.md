@@ -152,3 +152,18 @@ are in `doc/design_review.rst`.
     Fix: cmstep steps a filter that no code trims at the typical code, with a note; the faulted
     filter then reads 8.64 mV/uA at ss_cold and 8.99 at ff_hot (code 31), and the row fails at tt
     (cmstep on patched copies at each corner).
+
+## The model, the sequencer's bench and flow
+41. **The noise bench read no density once it ran inside the trim search's ngspice session**
+    (noise, tt): a session numbers its plots across analyses, so the spectrum of the first noise
+    run after four AC runs was not `noise1`. Fix: the density is read from the plot before the
+    integrated noise (`setplot previous`); 244.67 uVrms at tt, as in the run on its own.
+42. **The OpenROAD flow hung in Yosys's abc** with TERM unset or dumb (as CI runs it) and a long
+    TMPDIR. Fix: `make flow` and the seq_flow bench set TERM=xterm and TMPDIR=/tmp for the flow.
+43. **The kernel killed an ngspice run for memory** in a scratch sign-off run with the trim search
+    in a session: each bench kept its idle session (1.5 to 2 GB with the extracted cells) beside
+    its main run, so eight benches held sixteen macros. Fix: a batch run ends the bench's session
+    first, and the model benches take their transistor noise while the session is still open.
+44. **make model-records gave no record at ss_cold**: the bench reached signoff's 30-minute limit,
+    because each of the 32 codes of the fixture sweep needs a 45 s operating point at ss_cold.
+    Open (pending, model_records_ss_cold): the bench needs a longer limit or the codes in two runs.
