@@ -20,7 +20,7 @@ bench::main {
 
     # transistor noise density at the trimmed code, while the search's session is open
     set C [trim::select $code]
-    lappend C "noise v(outp,outn) vip dec 10 10k 100meg" "setplot previous"
+    lappend C {*}[bench::noise v(outp,outn) vip dec 10 10k 100meg] "setplot previous"
     lappend C "wrdata transistor_noise.density onoise_spectrum"
     bench::session_do trim $C
     lassign [meas::read_table [file join [bench::dir] transistor_noise.density]] ft transistor_density

@@ -54,8 +54,7 @@ bench::main {
     # in the search's own ngspice session, at the trimmed code; a session numbers its plots across
     # analyses, so the spectrum is the plot before the integrated noise
     set C [trim::select $code]
-    lappend C "op" "print v(xdut.vtune)"
-    lappend C "noise v(outp,outn) vip dec 40 100k 10meg 1" "setplot previous" "wrdata noise.density onoise_spectrum"
+    lappend C {*}[bench::noise v(outp,outn) vip dec 40 100k 10meg 1] "setplot previous" "wrdata noise.density onoise_spectrum"
     lappend C "setplot next" "print all"
     set out [bench::session_do trim $C]
     set total [bench::value $out onoise_total]

@@ -110,7 +110,8 @@ proc ::bench::run {name lines {tolerate {}}} {
     incr ::bench::runs
     set cwd [pwd]
     cd $d
-    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
+    # stdout by lines, so that stderr's notes fall between lines and never inside a printed value
+    set rc [catch {exec stdbuf -oL ngspice -b $name.sp 2>@1} out]
     cd $cwd
     set f [open [file join $d $name.log] w]; puts $f $out; close $f
     check $name $out $tolerate
@@ -199,6 +200,12 @@ proc ::bench::session_close_all {} {
         catch {close [dict get $sessions $name log]}
     }
     set sessions {}
+}
+
+# A noise analysis with ARGS, as control lines: ngspice 45 has no noise analysis under KLU, which
+# the AC decks use, so it runs on Sparse and KLU is set again after it.
+proc ::bench::noise {args} {
+    return [list "option sparse" "noise [join $args]" "option klu"]
 }
 
 # The value printed by ngspice as "NAME = VALUE" (print or meas); missing is an error.

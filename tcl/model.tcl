@@ -133,7 +133,7 @@ proc ::model::fixture_deck {code} {
     set vdd [bench::vdd]
     set L [list "* cell fixture at code $code (written by [file tail [info script]])"]
     lappend L ".include [bench::env HEADER]" ".include [bench::env NETLIST]"
-    lappend L "VDD vdd 0 $vdd" "VSS vss 0 0"
+    lappend L "VDD vdd 0 $vdd" "VSS vss 0 0" ".option klu"
 
     # bias chain, as in the macro
     lappend L "Xref vdd vss bias_en iref bias_ref"
@@ -207,8 +207,8 @@ proc ::model::fixture {code} {
 
     # input noise, one cell of each kind
     lassign $noise_band f0 f1
-    lappend L "noise v(ns1) vsw dec 4 $f0 $f1" "setplot noise1" "wrdata fixture_in.noise inoise_spectrum"
-    lappend L "noise v(ns2) vsw dec 4 $f0 $f1" "setplot noise3" "wrdata fixture_cell.noise inoise_spectrum"
+    lappend L {*}[bench::noise v(ns1) vsw dec 4 $f0 $f1] "setplot noise1" "wrdata fixture_in.noise inoise_spectrum"
+    lappend L {*}[bench::noise v(ns2) vsw dec 4 $f0 $f1] "setplot noise3" "wrdata fixture_cell.noise inoise_spectrum"
     lappend L "echo bench-done" ".endc"
     set out [bench::run fixture $L]
 
@@ -331,7 +331,7 @@ proc ::model::filter {card vcm} {
     lappend L "VIN inn_s vcm dc 0 ac -0.5" "RIN inn_s inn 50"
     lappend L "N1 inp inn outp outn vcm mentune_fit"
     lappend L ".control" "ac dec 40 1k 100meg" "let h = db(v(outp) - v(outn))" "wrdata model_filter.ac h"
-    lappend L "noise v(outp,outn) vip dec 40 $f0 $f1" "print onoise_total"
+    lappend L {*}[bench::noise v(outp,outn) vip dec 40 $f0 $f1] "print onoise_total"
     lappend L "echo bench-done" ".endc"
     set out [bench::run model_filter $L]
     lassign [meas::read_table [file join [bench::dir] model_filter.ac]] f h
@@ -344,7 +344,7 @@ proc ::model::transistor_noise {code} {
     variable noise_band
     lassign $noise_band f0 f1
     set C [trim::select $code]
-    lappend C "noise v(outp,outn) vip dec 40 $f0 $f1" "print onoise_total"
+    lappend C {*}[bench::noise v(outp,outn) vip dec 40 $f0 $f1] "print onoise_total"
     return [bench::value [bench::session_do trim $C] onoise_total]
 }
 
@@ -431,7 +431,7 @@ proc ::model::im3 {card vcm amplitudes {f1 4e6} {f2 4.5e6}} {
 proc ::model::noise_density {card vcm f0 f1} {
     set L [list "* model noise density (written by [file tail [info script]])" ".temp [bench::env TEMP]"]
     lappend L $card "VCM vcm 0 $vcm" {*}[instance 0 mentune_fit {{dc 0 ac 0.5}} {{dc 0 ac -0.5}}]
-    lappend L ".control" "noise v(outp0,outn0) vip0_0 dec 10 $f0 $f1" "setplot noise1"
+    lappend L ".control" {*}[bench::noise v(outp0,outn0) vip0_0 dec 10 $f0 $f1] "setplot noise1"
     lappend L "wrdata model_noise.density onoise_spectrum" "echo bench-done" ".endc"
     bench::run model_noise $L
     return [meas::read_table [file join [bench::dir] model_noise.density]]

@@ -45,6 +45,8 @@ proc ::trim::ac {code {dcms {0}}} {
 proc ::trim::select {code} {
     if {![bench::session_exists trim]} {
         set L [bench::deck "trim AC" -code $code -inp {{ac 0.5}} -inn {{ac -0.5}}]
+        # KLU: each AC run's operating point in two thirds of Sparse's time (not for transients)
+        lappend L ".option klu"
         bench::session_open trim $L
     }
     set vdd [bench::vdd]
