@@ -55,9 +55,6 @@ foreach corner $corners {
     set code [figure_of [file join $dir command.log] code]
     set code [expr {int($code)}]
     lassign [meas::read_table [file join $dir ac_code$code.0.ac]] f h
-    set h0 [lindex $h 0]
-    set rel {}
-    foreach x $h {lappend rel [expr {$x - $h0}]}
     write_columns [file join $work response_$corner.dat] $f $h
     lappend curves "'$work/response_$corner.dat' using (\$1/1e6):2 with lines lw 2 title '$corner, code $code'"
 }
