@@ -27,6 +27,9 @@ proc figure_of {log name} {
     return $value
 }
 
+# a corner's name as gnuplot's enhanced text shows it (an underscore would start a subscript)
+proc tag {corner} { return [string map [list _ {\_}] $corner] }
+
 proc write_columns {file args} {
     set fd [open $file w]
     set n [llength [lindex $args 0]]
@@ -45,7 +48,7 @@ proc gnuplot {script} {
 }
 
 set terminal "set terminal pngcairo size 720,450 font 'Sans,10'"
-set footer   "set label 99 '$stamp' at screen 0.01, screen 0.02 font 'Sans,7' tc rgb 'gray40'"
+set footer   "set bmargin 4.5\nset label 99 '$stamp' at screen 0.01, screen 0.02 font 'Sans,7' tc rgb 'gray40'"
 
 # ---- Frequency response at each corner's trimmed code ----------------------------------------
 
@@ -56,7 +59,7 @@ foreach corner $corners {
     set code [expr {int($code)}]
     lassign [meas::read_table [file join $dir ac_code$code.0.ac]] f h
     write_columns [file join $work response_$corner.dat] $f $h
-    lappend curves "'$work/response_$corner.dat' using (\$1/1e6):2 with lines lw 2 title '$corner, code $code'"
+    lappend curves "'$work/response_$corner.dat' using (\$1/1e6):2 with lines lw 2 title '[tag $corner], code $code'"
 }
 gnuplot "$terminal
 set output '$output/response.png'
@@ -86,7 +89,7 @@ set grid
 set xlabel 'time (us)'
 set ylabel 'voltage (V)'
 set xrange \[0.8:4\]
-set yrange \[-0.1:2.2\]
+set yrange \[-0.1:2.5\]
 set key outside right
 plot '$work/wakeup.dat' using 1:2 with lines lw 2 title 'output CM', \
      '' using 1:3 with lines dt 2 title 'VCM', \
@@ -121,9 +124,8 @@ set column 2
 foreach corner [lrange $header 2 end-3] {
     set found [glob -nocomplain [file join $records $corner spec model_records * transistor_codes.txt]]
     if {[llength $found] != 1} {error "plots: no transistor codes at $corner under $records"}
-    set tag [string map {_ \\\\_} $corner]
-    lappend curves "'$dat' using 1:$column with lines lw 2 lc $column title '$tag, model'"
-    lappend curves "'[lindex $found 0]' using 1:2 with points pt 7 lc $column title '$tag, transistors'"
+    lappend curves "'$dat' using 1:$column with lines lw 2 lc $column title '[tag $corner], model'"
+    lappend curves "'[lindex $found 0]' using 1:2 with points pt 7 lc $column title '[tag $corner], transistors'"
     incr column
 }
 gnuplot "$terminal
