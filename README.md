@@ -88,11 +88,12 @@ Planted faults, each a patch applied to a copy, are caught as follows:
 | the D diode's source stripe on D's own track | layout | LVS |
 | the enable synchroniser bypassed | logic | seq_bench (the testbench's failures) |
 
-`signoff run --release` on `signoff/gm_cell.toml` ends in SIGNOFF PASS (run of 2026-12-24 on this
-release). On `signoff/mentune.toml` a release run was not carried to its end before this release
-was committed, because a whole run takes about 40 minutes. Its CM step overshoot at ss_cold
-stands open without an out-of-reach record, which the release bars do not allow, so the macro
-is not released; `signoff/pending` lists the try as open.
+`signoff run --release` on `signoff/gm_cell.toml` ends in SIGNOFF PASS. On
+`signoff/mentune.toml` it ends in **SIGNOFF FAIL**: the spec check passes 23 of 24 items, and the
+CM step overshoot at ss_cold (20.77 % against 20 %) is open without an out-of-reach record, which
+the release bars do not allow; the faults check catches 5 of 5. The macro is therefore not
+released. Both release runs were made on 2026-12-24 on the circuits and benches of this release
+(the mentune run took 33 min 19 s).
 
 The data sheet, `doc/datasheet.md`, gives every figure with its run, the tuning code against
 cutoff, the wake-up timing, the mismatch split, the model and the layout.

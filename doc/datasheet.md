@@ -141,13 +141,12 @@ with the cells characterised at each code (`make model-records`). The transistor
 codes that each corner's search visits, and at both ends, are printed beside it.
 
 The model's cutoff at both ends of the code range, and its error against the transistors at the
-codes that the transistors ran, are given below (make model-records, 2026-12-24). The ss_cold run
-of the records reached the 30-minute limit of a bench before it ended, so that corner has no
-record here and `signoff/pending` lists it.
+codes that the transistors ran, are given below (make model-records, 2026-12-24).
 
 | corner | code 0 (MHz) | code 31 (MHz) | model error at the transistor codes |
 |---|---|---|---|
 | tt | 6.905 | 13.504 | +0.60 % (code 0), -0.50 % (15), -0.57 % (16), -1.60 % (31) |
+| ss_cold | 5.803 | 12.559 | +0.40 % (code 0), -0.51 % (16), -0.79 % (20), -0.86 % (21), -1.56 % (31) |
 | ff_hot | 8.259 | 14.259 | +0.25 % (code 0), -0.50 % (8), -0.58 % (9), -1.18 % (16), -2.04 % (31) |
 
 ![Cutoff against code](cutoff_code.png)
@@ -234,17 +233,18 @@ sequencing.
 The model serves the records too long for CI. Two tones of equal amplitude at 4 and 4.5 MHz give
 the IM3 below, with the input IP3 extrapolated from each point.
 
-| tone amplitude, differential peak (mV) | IM3 at tt (dBc) | IM3 at ff_hot (dBc) |
-|---|---|---|
-| 12.5 | -90.8 | -92.4 |
-| 25 | -78.8 | -80.4 |
-| 50 | -66.7 | -68.3 |
-| 100 | -54.6 | -56.3 |
-| 125 | -50.8 | -52.4 |
+| tone amplitude, differential peak (mV) | IM3 at tt (dBc) | IM3 at ss_cold (dBc) | IM3 at ff_hot (dBc) |
+|---|---|---|---|
+| 12.5 | -90.8 | -88.1 | -92.4 |
+| 25 | -78.8 | -76.1 | -80.4 |
+| 50 | -66.7 | -64.0 | -68.3 |
+| 100 | -54.6 | -52.0 | -56.3 |
+| 125 | -50.8 | -48.1 | -52.4 |
 
-The input IP3 is 2.33 V differential peak a tone at tt and 2.55 V at ff_hot. At 50 mV the
-transistor filter reads -67.3 and -68.7 dBc (section 4). The model's noise density agrees with
-the transistors' within 3 % from 100 kHz to 10 MHz at both corners.
+The input IP3 is 2.33 V differential peak a tone at tt, 1.99 V at ss_cold and 2.55 V at ff_hot.
+At 50 mV the transistor filter reads -67.3, -64.7 and -68.7 dBc (section 4). From 100 kHz to 10 MHz
+the model's noise density is within 3.9 % of the transistors' at tt, 5.2 % at ss_cold and 3.3 %
+at ff_hot, the largest difference near 8 MHz.
 
 ![Two-tone spectrum](twotone.png)
 
@@ -293,9 +293,10 @@ Icarus testbench and reset test find no failure and no unknown output (seq_tb, s
 
 The figures of sections 4, 6, 7 and 11 come from one run of `signoff run` on each configuration,
 as `.ci/run` runs it on a clean clone of this release. Sections 5 and 9 come from `make
-model-records` (tt and ff_hot; the ss_cold run timed out), and section 8 from `make mc300`, both
-run on this release on 2026-12-24. `signoff run --release` passed on `signoff/gm_cell.toml` and
-was not carried to its end on `signoff/mentune.toml`, whose open CM overshoot row bars a release. The
+model-records` and section 8 from `make mc300`, both run on 2026-12-24 (the records' ss_cold
+corner after the solver change of doc/failures.md, 46, the rest before it, on the same circuits). `signoff run --release` passed on `signoff/gm_cell.toml` and
+ended in SIGNOFF FAIL on `signoff/mentune.toml` (spec 23 of 24 items, faults 5 of 5): its open CM
+overshoot row bars a release. The
 crossings of the supply, temperature and process ranges were run with `make crossings` on an
 earlier state of the cell, and `doc/design_review.rst` records them. Noise is from .noise only,
 with the bias static.
@@ -312,5 +313,4 @@ These items stay open in `signoff/pending`.
 | tuning step | about 2.4 % a code against 2.7 % |
 | CMFB phase margin | shown by the CM step only, about 47 degrees at ss_cold for a second-order loop |
 | crossings | most runs made before the last two changes to the cell |
-| model records at ss_cold | the run reached the 30-minute bench limit |
-| CI time | about 40 minutes against the 30-minute aim |
+| CI time | about 33 minutes against the 30-minute aim (sign-off run of 2026-12-24) |

@@ -166,4 +166,25 @@ are in `doc/design_review.rst`.
     first, and the model benches take their transistor noise while the session is still open.
 44. **make model-records gave no record at ss_cold**: the bench reached signoff's 30-minute limit,
     because each of the 32 codes of the fixture sweep needs a 45 s operating point at ss_cold.
-    Open (pending, model_records_ss_cold): the bench needs a longer limit or the codes in two runs.
+    Fix: KLU for the fixture's operating points (46); the ss_cold records then ran in 17.5 min.
+    That run was made with KLU set for every simulation, the trial of 46; KLU now stands in the
+    fixture and trim decks only, and the model's own small decks run on Sparse.
+45. **A printed value cut by an ngspice note** (make model-records, ss_cold): a batch run's stdout
+    reached the bench through a pipe in blocks, and a note on stderr ("Note: Starting dynamic gmin
+    stepping") landed inside `gm_in_c29 = 4.4970...`, so the bench stopped on an unparsed number.
+    Fix: batch runs write stdout line by line (stdbuf -oL), as the sessions already did.
+46. **CI at 37 minutes against the 30-minute aim** (CI of the previous landing): each AC and noise
+    run of the macro begins with an operating point of 20 to 30 s, in which Sparse's Newton
+    iteration and dynamic gmin stepping fail before true gmin stepping converges; the model
+    fault's three corners run one after another. Fix: KLU in the trim session and the cell
+    fixture (operating point and AC in about two thirds of the time, figures equal to nine digits
+    at tt; the model bench at tt from 7.4 to 4.0 min); noise stays on Sparse, as ngspice 45 has no
+    noise analysis under KLU. KLU as the configuration's option for every run made the two-tone
+    transient slower (its first 0.3 us: 73 s on Sparse, not done after 180 s on KLU), so the
+    transients stay on Sparse. The sign-off run's
+    faults took 10 min instead of 20; its spec rows still take 22 min, most of it transients.
+47. **A cheaper bias check hid the CMFB fault**: to save one operating point per code, the trim
+    search judged the bias chain by the AC gain at 1 kHz instead of VTUNE and VCM. The filter
+    without its CMFB latches at the typical code, so the search stopped there as if the bias had
+    not started, cmstep stepped the latched filter, and cm_shift read 8.55 mV/uA: the fault was
+    no longer caught (scratch sign-off run). Fix: the operating-point check is back.
