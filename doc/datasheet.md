@@ -313,4 +313,4 @@ These items stay open in `signoff/pending`.
 | tuning step | about 2.4 % a code against 2.7 % |
 | CMFB phase margin | shown by the CM step only, about 47 degrees at ss_cold for a second-order loop |
 | crossings | most runs made before the last two changes to the cell |
-| CI time | about 33 minutes against the 30-minute aim (sign-off run of 2026-12-24) |
+| CI time | 37 min 23 s against the 30-minute aim (.ci/run on a clean clone of b9f1528, 2026-12-24) |
