@@ -202,8 +202,8 @@ proc ::bench::session_close_all {} {
     set sessions {}
 }
 
-# A noise analysis with ARGS, as control lines: ngspice 45 has no noise analysis under KLU, which
-# the AC decks use, so it runs on Sparse and KLU is set again after it.
+# A noise analysis with ARGS, as control lines for the decks on KLU (the trim session and the cell
+# fixture): ngspice 45 has no noise analysis under KLU, so it runs on Sparse and KLU is set again.
 proc ::bench::noise {args} {
     return [list "option sparse" "noise [join $args]" "option klu"]
 }

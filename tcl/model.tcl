@@ -331,7 +331,7 @@ proc ::model::filter {card vcm} {
     lappend L "VIN inn_s vcm dc 0 ac -0.5" "RIN inn_s inn 50"
     lappend L "N1 inp inn outp outn vcm mentune_fit"
     lappend L ".control" "ac dec 40 1k 100meg" "let h = db(v(outp) - v(outn))" "wrdata model_filter.ac h"
-    lappend L {*}[bench::noise v(outp,outn) vip dec 40 $f0 $f1] "print onoise_total"
+    lappend L "noise v(outp,outn) vip dec 40 $f0 $f1" "print onoise_total"
     lappend L "echo bench-done" ".endc"
     set out [bench::run model_filter $L]
     lassign [meas::read_table [file join [bench::dir] model_filter.ac]] f h
@@ -431,7 +431,7 @@ proc ::model::im3 {card vcm amplitudes {f1 4e6} {f2 4.5e6}} {
 proc ::model::noise_density {card vcm f0 f1} {
     set L [list "* model noise density (written by [file tail [info script]])" ".temp [bench::env TEMP]"]
     lappend L $card "VCM vcm 0 $vcm" {*}[instance 0 mentune_fit {{dc 0 ac 0.5}} {{dc 0 ac -0.5}}]
-    lappend L ".control" {*}[bench::noise v(outp0,outn0) vip0_0 dec 10 $f0 $f1] "setplot noise1"
+    lappend L ".control" "noise v(outp0,outn0) vip0_0 dec 10 $f0 $f1" "setplot noise1"
     lappend L "wrdata model_noise.density onoise_spectrum" "echo bench-done" ".endc"
     bench::run model_noise $L
     return [meas::read_table [file join [bench::dir] model_noise.density]]
