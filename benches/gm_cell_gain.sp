@@ -13,12 +13,12 @@ VCH cm_hold 0 0
 * gain: inputs at VCM with a differential AC signal, outputs open but for 1 pF a side
 VIP inp vcm dc 0 ac 0.5
 VIN inn vcm dc 0 ac -0.5
-Xg vdd 0 inp inn outp outn vtune vcm ib en cm_hold gm_cell
+Xg vdd 0 inp inn outp outn vtune vcm ib en cm_hold outp outn gm_cell
 CLP outp 0 1p
 CLN outn 0 1p
 
 * transconductance: a second cell with its outputs held at VCM through ammeters
-Xs vdd 0 inp inn sp sn vtune vcm ib en cm_hold gm_cell
+Xs vdd 0 inp inn sp sn vtune vcm ib en cm_hold sp sn gm_cell
 VSP sp vcm 0
 VSN sn vcm 0
 

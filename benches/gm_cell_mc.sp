@@ -14,7 +14,7 @@ VHD   hold  0    0
 VD    vd    0    0
 EIP   inp   vcm  vd 0  0.5
 EIN   inn   vcm  vd 0 -0.5
-XDUT  vdd 0 inp inn outp outn vtune vcm ib en hold gm_cell
+XDUT  vdd 0 inp inn outp outn vtune vcm ib en hold outp outn gm_cell
 VOP   outp  vcm  0
 VON   outn  vcm  0
 

@@ -14,7 +14,7 @@ VEN   en    0    {vdd}
 VHD   hold  0    0
 VIP   inp   vcm  dc 0 ac 0.5
 VIN   inn   vcm  dc 0 ac -0.5
-XDUT  vdd 0 inp inn outp outn vtune vcm ib en hold gm_cell
+XDUT  vdd 0 inp inn outp outn vtune vcm ib en hold outp outn gm_cell
 
 .control
 op

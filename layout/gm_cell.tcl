@@ -273,13 +273,13 @@ proc placement {} {
     # CM sinks and CMFB pairs, mirrored about MND
     row
     mos MOP   n 3 1 {SOP OUTP SOP OUTP SOP} D
-    mos MA1   n 3 2 {VDD TA} OUTP
+    mos MA1   n 3 2 {VDD TA} SENP
     mos MA2   n 3 2 {D TA} VCM
     mos MTA   n 20 2 {TA VSS} T
     mos MND   n 6 1 {D SND} D
     mos MTB   n 20 2 {TB VSS} T
     mos MB2   n 3 2 {D TB} VCM
-    mos MB1   n 3 2 {VDD TB} OUTN
+    mos MB1   n 3 2 {VDD TB} SENN
     mos MON   n 3 1 {SON OUTN SON OUTN SON} D
 
     # bias NMOS, start boost, power-down switches
@@ -350,7 +350,7 @@ foreach {cell core_scale} {gm_cell 1.0 gm_cell_in 1.015} {
     set cursor 0.0
     load $cell
     placement
-    build {VDD VSS INP INN OUTP OUTN VTUNE VCM IB EN CM_HOLD}
+    build {VDD VSS INP INN OUTP OUTN VTUNE VCM IB EN CM_HOLD SENP SENN}
     select top cell
     gds write $cell.gds
 }

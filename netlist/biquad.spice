@@ -5,13 +5,13 @@
 .subckt biquad VDD VSS INP INN OUTP OUTN VTUNE VCM IB1 IB2 IB3 IB4 EN CM_HOLD
 + wa=13.0 wb=27.85 cwa=35f cwb=35f
 * g1: input into A; gm_cell_in is slightly stronger than g3, which centres the DC loss
-Xg1 VDD VSS INP INN AP AN VTUNE VCM IB1 EN CM_HOLD gm_cell_in
+Xg1 VDD VSS INP INN AP AN VTUNE VCM IB1 EN CM_HOLD AP AN gm_cell_in
 * g2: damping, A back onto itself with its inputs swapped (-g)
-Xg2 VDD VSS AN AP AP AN VTUNE VCM IB2 EN CM_HOLD gm_cell
+Xg2 VDD VSS AN AP AP AN VTUNE VCM IB2 EN CM_HOLD AP AN gm_cell
 * g3: B back into A, inputs swapped (-g)
-Xg3 VDD VSS OUTN OUTP AP AN VTUNE VCM IB3 EN CM_HOLD gm_cell
+Xg3 VDD VSS OUTN OUTP AP AN VTUNE VCM IB3 EN CM_HOLD AP AN gm_cell
 * g4: A into B (the output node)
-Xg4 VDD VSS AP AN OUTP OUTN VTUNE VCM IB4 EN CM_HOLD gm_cell
+Xg4 VDD VSS AP AN OUTP OUTN VTUNE VCM IB4 EN CM_HOLD OUTP OUTN gm_cell
 * C1 on node A, C2 on node B: floating MIMs, two anti-parallel halves each
 XCa1 AP AN sky130_fd_pr__cap_mim_m3_1 W={wa} L={wa} MF=1
 XCa2 AN AP sky130_fd_pr__cap_mim_m3_1 W={wa} L={wa} MF=1

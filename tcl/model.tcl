@@ -162,7 +162,7 @@ proc ::model::fixture_deck {code} {
         set cell [expr {$k == 1 || $k == 5 ? "gm_cell_in" : "gm_cell"}]
         set in [expr {$k <= 2 ? "ip$k in$k" : "vcmb vcmb"}]
         set out [expr {$k <= 2 || $k == 5 || $k == 6 ? "op$k on$k" : "vcmb vcmb"}]
-        lappend L "Xc$k vdd vss $in $out vtune vcm ib$k bias_en cm_hold $cell"
+        lappend L "Xc$k vdd vss $in $out vtune vcm ib$k bias_en cm_hold $out $cell"
     }
 
     return $L

@@ -261,7 +261,7 @@ sch::text [join {
 # symbol pin order
 foreach {kind net} {
   iopin VDD  iopin VSS  ipin INP  ipin INN  opin OUTP  opin OUTN
-  ipin VTUNE  ipin VCM  ipin IB  ipin EN  ipin CM_HOLD
+  ipin VTUNE  ipin VCM  ipin IB  ipin EN  ipin CM_HOLD  ipin SENP  ipin SENN
 } {
   sch::port $kind $net
 }
@@ -302,11 +302,11 @@ foreach {side input note} {
 
 # CMFB pairs
 sch::row 1000
-sch::mos nfet MA1 VDD OUTP TA VSS $cmfb_w $cmfb_l 1 \
+sch::mos nfet MA1 VDD SENP TA VSS $cmfb_w $cmfb_l 1 \
   "CMFB pair A: OUTP against VCM, 6 uA a device (tt); W=3 and L=2 for the CM loops' margin with three cells on a node (cmstep, ss_cold)"
 sch::mos nfet MA2 D VCM TA VSS $cmfb_w $cmfb_l 1 \
   "output CM up: less is taken from D, so more is sunk at the outputs"
-sch::mos nfet MB1 VDD OUTN TB VSS $cmfb_w $cmfb_l 1 "pair B: OUTN against VCM"
+sch::mos nfet MB1 VDD SENN TB VSS $cmfb_w $cmfb_l 1 "pair B: SENN against VCM"
 sch::mos nfet MB2 D VCM TB VSS $cmfb_w $cmfb_l 1 "as MA2"
 sch::mos nfet MTA TA T VSS VSS $tail_w $tail_l 1 \
   "tail of pair A, 1:1 of MNT; wide so it stays saturated under the pair"
