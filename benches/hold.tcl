@@ -14,9 +14,9 @@ namespace eval ::hold {
     variable start  0.1
     variable edge   100e-12
 
-    # The hold time is ten time constants of the slowest pair through a 400 ohm switch. Node b1
-    # carries about 4.5 pF between its sides (both MIM halves and the cells), so the time constant
-    # is 1.8 ns, and after 20 ns the 100 mV start has decayed below 5 uV. A working switch then
+    # The hold time is nine time constants of the slowest pair through a 400 ohm switch. Node b1
+    # carries about 5.5 pF between its sides (both MIM halves and the cells), so the time constant
+    # is 2.2 ns, and after 20 ns the 100 mV start has decayed to about 12 uV. A working switch then
     # reads only its residual, while a switch that does not conduct leaves the pair to the
     # filter's own poles (time constants of 17 and 41 ns).
     variable t_hold 20e-9
@@ -36,7 +36,7 @@ bench::main {
     # Each pair is forced 100 mV apart through an ideal switch until it opens at 0+. The source
     # floats between the two sides, so the CM loops set the pair's common mode in the operating
     # point as they do in the hold.
-    lappend L ".model hold_force sw vt=[expr {$vdd / 2}] vh=0 ron=1 roff=1e12"
+    lappend L ".model hold_force sw vt=[expr {$vdd / 2}] vh=0 ron=1e-3 roff=1e12"
     lappend L "VHC hold_ctl 0 pwl(0 $vdd $::hold::edge 0)"
     set saves {}
     set vecs {}
