@@ -54,8 +54,9 @@ proc add {d} {
 }
 
 # MOS of nf fingers, W per finger: STRIPES lists nf + 1 nets left to right, GATES nf nets or one.
-# Offsets are those of the kit's generator with top gate contacts off (measured from its GDS).
-proc mos {name kind w l stripes gates} {
+# Offsets are those of the kit's generator with top gate contacts off (measured from its GDS); its
+# low-Vt devices (VT lvt) draw to the same offsets.
+proc mos {name kind w l stripes gates {vt ""}} {
     global cursor gap
     set nf [expr {[llength $stripes] - 1}]
     if {[llength $gates] == 1} {set gates [lrepeat $nf $gates]}
@@ -67,7 +68,7 @@ proc mos {name kind w l stripes gates} {
     set well   [expr {$kind eq "p" ? 0.45 : 0.0}]
     set x      [expr {$cursor + $well + 0.085}]
     add [dict create name $name kind $kind w $w l $l nf $nf stripes $stripes gates $gates \
-             x $x width $width height $height pitch $pitch diff0 $diff0]
+             x $x width $width height $height pitch $pitch diff0 $diff0 vt $vt]
     set cursor [expr {$x - 0.085 + $width + $well + $gap}]
 }
 
@@ -174,9 +175,9 @@ proc build {ports} {
                 dict set p l [dict get $d l]
                 set device sky130::sky130_fd_pr__res_high_po_$code
             } else {
-                set p [sky130::sky130_fd_pr__${kind}fet_01v8_defaults]
+                set device sky130::sky130_fd_pr__${kind}fet_01v8[expr {[dict get $d vt] eq "" ? "" : "_[dict get $d vt]"}]
+                set p [${device}_defaults]
                 set p [dict merge $p [dict create w [dict get $d w] l [dict get $d l] nf [dict get $d nf] topc 0]]
-                set device sky130::sky130_fd_pr__${kind}fet_01v8
             }
             set p [dict merge $p {viagl 100 viagr 100}]
             magic::gencell $device [dict get $d name] {*}$p
@@ -304,7 +305,11 @@ proc placement {} {
     mos MSD   n 0.5 0.15 {D VSS} ENB
     mos MSOP  n 0.5 0.15 {OUTP VSS} ENB
     mos MSON  n 0.5 0.15 {OUTN VSS} ENB
-    mos MSEQ  n 1 0.15 {OUTP OUTN} CM_HOLD
+    mos MIH2  n 0.5 0.5 {HOLDB VSS} CM_HOLD
+    # MSEQ's two fingers are drawn as two devices, because at L=0.15 one gate bar over both
+    # fingers comes within 0.14 um of the middle stripe's metal1
+    mos MSEQ1 n 7 0.15 {OUTN OUTP} CM_HOLD lvt
+    mos MSEQ2 n 7 0.15 {OUTP OUTN} CM_HOLD lvt
 
     # output sources as matched halves, then the D, tail and bias sources
     row
@@ -326,6 +331,8 @@ proc placement {} {
     mos MPY   p 0.5 0.15 {VDD Y} EN
     mos MIE1  p 1 0.15 {VDD ENB} EN
     mos MSBP  p 0.5 0.15 {VDD VBP} EN
+    mos MIH1  p 1 0.5 {VDD HOLDB} CM_HOLD
+    mos MSEQP p 7 0.35 {OUTP OUTN OUTP OUTN OUTP OUTN OUTP OUTN OUTP} HOLDB lvt
 
     # source resistors
     row

@@ -112,6 +112,15 @@ set supply_switch_w  16
 set supply_switch_l  0.5
 set supply_switch_nf 2
 
+# hold switch
+# A transmission gate of the kit's low-Vt devices, because a gate of nfet_01v8 and pfet_01v8 stays
+# off at VCM at ss, -40 C, 1.7 V. There the PMOS carries the hold, and the NMOS helps at low VCM.
+set hold_n_w         14
+set hold_n_nf        2
+set hold_p_w         56
+set hold_p_l         0.35
+set hold_p_nf        8
+
 # ==================================================================================================
 # Schematic writer
 # ==================================================================================================
@@ -181,7 +190,7 @@ proc sch::skip {dx} {
   incr x $dx
 }
 
-# kind is nfet or pfet, pins in drain, gate, source, bulk order
+# kind is nfet, pfet, nfet_lvt or pfet_lvt, pins in drain, gate, source, bulk order
 proc sch::mos {kind name drain gate source bulk w l {nf 1} {note ""}} {
   variable lines
   variable x
@@ -189,8 +198,9 @@ proc sch::mos {kind name drain gate source bulk w l {nf 1} {note ""}} {
   set w  [format %g $w]
   set l  [format %g $l]
   set nf [expr {int($nf)}]
-  lappend lines "C {sky130_fd_pr/${kind}_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=${kind}_01v8 spiceprefix=X}"
-  if {$kind eq "nfet"} {
+  set model [regsub {^(nfet|pfet)} $kind {\1_01v8}]
+  lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=$model spiceprefix=X}"
+  if {[string match nfet* $kind]} {
     lassign [list $drain $source] top bottom
   } else {
     lassign [list $source $drain] top bottom
@@ -408,7 +418,22 @@ foreach {name node note} {
 } {
   sch::mos nfet $name $node ENB VSS VSS 0.5 0.15 1 $note
 }
-sch::mos nfet MSEQ OUTP CM_HOLD OUTN VSS 1 0.15 1 \
-  "CM_HOLD equalises the outputs; the CM loops keep running"
+
+# hold switch
+sch::row 1800
+sch::mos pfet MIH1 HOLDB CM_HOLD VDD VDD 1 0.5 1 \
+  "CM_HOLD inverter; L=0.5 because MIH1 is off in power-down and would leak at ff_hot"
+sch::mos nfet MIH2 HOLDB CM_HOLD VSS VSS 0.5 0.5 1
+sch::mos nfet_lvt MSEQ OUTP CM_HOLD OUTN VSS $hold_n_w 0.15 $hold_n_nf \
+  "hold gate: CM_HOLD equalises the outputs while the CM loops run; at most 339 ohm over VCM of 0.90 to 1.05 V at every corner in the hand check (ss_cold the worst, ff_hot 87 ohm)"
+sch::mos pfet_lvt MSEQP OUTP HOLDB OUTN VDD $hold_p_w $hold_p_l $hold_p_nf \
+  "L=0.35 is the shortest pfet_01v8_lvt; about 23 fF a side and under 2 pA off at ff_hot with 250 mV across"
+sch::note [join {
+  "Hand check (ngspice, the kit's corner models, one device at a time): Vt with body effect, terminals at VCM of 0.93 to 1.00 V."
+  "ss, -40 C, 1.7 V: nfet_01v8_lvt 0.78 to 0.86 V (W 7 to 1 um), so Vgs of 0.70 to 0.77 V leaves it nearly off;"
+  "pfet_01v8_lvt 0.69 to 0.72 V, so Vsg of 0.93 to 1.00 V turns it on."
+  "ff, 85 C, 1.9 V: 0.58 to 0.63 V and 0.22 to 0.32 V, both on."
+  "tt: 0.67 to 0.74 V and 0.44 to 0.51 V."
+} " "] $sch::x [expr {$sch::y - 40}]
 
 sch::write $output_file
