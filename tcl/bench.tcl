@@ -233,3 +233,265 @@ proc ::bench::main {body} {
         exit 1
     }
 }
+
+# ---- Netlist devices ----------------------------------------------------------------------------
+
+# The device lines of subcircuit CELL in the SPICE file FILE, continuation lines joined. Each
+# device is a dict: name, model, nets (list), params (dict, keys in lower case). Only instances
+# of subcircuits (X lines) are read, as the kit's devices are. A missing subcircuit is an error.
+proc ::bench::subckt_devices {file cell} {
+    if {[catch {open $file r} f]} {error "bench: cannot read $file"}
+    set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set devices {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name $cell]
+            if {$inside} {set found 1}
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            if {$inside} break
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x} $line]} continue
+        lappend devices [parse_instance $line]
+    }
+    if {!$found} {error "bench: no subcircuit $cell in $file"}
+    return $devices
+}
+
+# One X line as a dict (name, model, nets, params); quoted values may hold spaces.
+proc ::bench::parse_instance {line} {
+    set tokens [regexp -all -inline {(?:[^\s']|'[^']*')+} $line]
+    set words {}
+    set params [dict create]
+    foreach t [lrange $tokens 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $t -> key value]} {
+            dict set params [string tolower $key] [string trim $value ']
+        } elseif {[dict size $params]} {
+            error "bench: a net after the parameters in \"$line\""
+        } else {
+            lappend words $t
+        }
+    }
+    if {[llength $words] < 2} {error "bench: no model in \"$line\""}
+    return [dict create name [lindex $tokens 0] model [string tolower [lindex $words end]] \
+        nets [lrange $words 0 end-1] params $params]
+}
+
+# The MOS devices of DEVICES as dicts of: name, type (n or p), model, d g s b (nets, upper case),
+# w (one finger's width), l, fingers (nf times m). A size that is not a number is an error.
+proc ::bench::mos_devices {devices} {
+    set out {}
+    foreach dev $devices {
+        if {![regexp {__([np])fet_} [dict get $dev model] -> type]} continue
+        set nets [dict get $dev nets]
+        if {[llength $nets] != 4} {error "bench: [dict get $dev name] has [llength $nets] nets, not 4"}
+        set p [dict get $dev params]
+        foreach key {w l} {
+            if {![dict exists $p $key]} {error "bench: [dict get $dev name] has no $key"}
+        }
+        set w [meas::num [dict get $p w] "[dict get $dev name] W"]
+        set l [meas::num [dict get $p l] "[dict get $dev name] L"]
+        set nf [expr {[dict exists $p nf] ? [meas::num [dict get $p nf] nf] : 1}]
+        set m [expr {[dict exists $p m] ? [meas::num [dict get $p m] m] : 1}]
+        if {$nf < 1 || $m < 1 || $w <= 0 || $l <= 0} {error "bench: [dict get $dev name]: bad size"}
+        lassign [string toupper $nets] d g s b
+        lappend out [dict create name [dict get $dev name] type $type model [dict get $dev model] \
+            d $d g $g s $s b $b w [expr {$w / $nf}] l $l fingers [expr {round($nf * $m)}]]
+    }
+    return $out
+}
+
+# Roles of the MOS devices MOS of one schematic cell. A diode has its gate on its drain. A device
+# whose gate is a diode's gate of its own type, and which is no diode itself, is a current source:
+# a cascode when its source is the drain of another such device, else a mirror of those diodes.
+# Names in EXCLUDE (boost detectors, whose output node rests near a rail by design) are left out,
+# and each must exist. Returns a list of dicts: name, role, refs (the diodes on its gate).
+proc ::bench::current_sources {mos {exclude {}}} {
+    set diodes [dict create]
+    foreach dev $mos {
+        if {[dict get $dev g] eq [dict get $dev d]} {
+            dict lappend diodes [dict get $dev type],[dict get $dev g] [dict get $dev name]
+        }
+    }
+    set names {}
+    foreach dev $mos {lappend names [dict get $dev name]}
+    foreach name $exclude {
+        if {[lsearch -exact -nocase $names $name] < 0} {error "bench: excluded device $name is not in the cell"}
+    }
+    set sources {}
+    foreach dev $mos {
+        set key [dict get $dev type],[dict get $dev g]
+        if {[dict get $dev g] eq [dict get $dev d] || ![dict exists $diodes $key]} continue
+        if {[lsearch -exact -nocase $exclude [dict get $dev name]] >= 0} continue
+        lappend sources $dev
+    }
+    set drains {}
+    foreach dev $sources {lappend drains [dict get $dev d]}
+    set out {}
+    foreach dev $sources {
+        set role [expr {[dict get $dev s] in $drains ? "cascode" : "mirror"}]
+        lappend out [dict create name [dict get $dev name] role $role \
+            refs [dict get $diodes [dict get $dev type],[dict get $dev g]]]
+    }
+    return $out
+}
+
+# Instances in the netlist NETLIST (MOS dicts) of each device named in NAMES among the schematic's
+# MOS dicts SCHEMATIC. Nets are compared without case. A schematic net that the netlist does not
+# hold (a source node that extraction renamed) stands for one netlist net that the schematic does
+# not name, the same for every device. Every finger must be found, the drawn width and length
+# within 0.1 %; either end of the channel may be the drain. Devices with the same size and nets
+# share their instances. Returns a dict of name to the list of netlist instance names.
+proc ::bench::match_devices {schematic netlist names} {
+    set schematic_nets {}
+    foreach dev $schematic {foreach t {d g s b} {dict set schematic_nets [dict get $dev $t] 1}}
+    set netlist_nets {}
+    foreach dev $netlist {foreach t {d g s b} {dict set netlist_nets [string toupper [dict get $dev $t]] 1}}
+    set bound [dict create]
+    set taken [dict create]
+    set result [dict create]
+    foreach name $names {
+        set dev {}
+        foreach candidate $schematic {
+            if {[string equal -nocase [dict get $candidate name] $name]} {set dev $candidate}
+        }
+        if {$dev eq {}} {error "bench: device $name is not in the schematic"}
+        set key [signature $dev]
+        set fingers 0
+        foreach other $schematic {
+            if {[signature $other] eq $key} {incr fingers [dict get $other fingers]}
+        }
+        if {[dict exists $result $key]} {
+            dict set result $name [dict get $result $key]
+            continue
+        }
+        set groups [dict create]
+        foreach inst $netlist {
+            if {[dict exists $taken [dict get $inst name]]} continue
+            if {[dict get $inst model] ne [dict get $dev model]} continue
+            if {![near_size [dict get $inst w] [dict get $dev w]] || ![near_size [dict get $inst l] [dict get $dev l]]} continue
+            foreach iterms {{d g s b} {s g d b}} {
+                set binding [bind_nets $dev $inst {d g s b} $iterms \
+                    $bound $schematic_nets $netlist_nets]
+                if {$binding ne "none"} {
+                    dict lappend groups $binding [dict get $inst name] [dict get $inst fingers]
+                    break
+                }
+            }
+        }
+        set found 0
+        foreach binding [lsort [dict keys $groups]] {
+            set count 0
+            foreach {inst n} [dict get $groups $binding] {incr count $n}
+            if {$count == $fingers} {set chosen $binding; set found 1; break}
+        }
+        if {!$found} {
+            set seen {}
+            dict for {binding list} $groups {
+                set count 0
+                foreach {inst n} $list {incr count $n}
+                lappend seen $count
+            }
+            error "bench: device $name ([dict get $dev d] [dict get $dev g] [dict get $dev s], W/nf\
+                [dict get $dev w] L [dict get $dev l], $fingers fingers) is not in the netlist\
+                (finger counts found: [expr {[llength $seen] ? [join $seen {, }] : {none}}])"
+        }
+        set instances {}
+        foreach {inst n} [dict get $groups $chosen] {
+            lappend instances $inst
+            dict set taken $inst 1
+        }
+        dict for {net to} $chosen {dict set bound $net $to}
+        dict set result $key $instances
+        dict set result $name $instances
+    }
+    set out [dict create]
+    foreach name $names {dict set out $name [dict get $result $name]}
+    return $out
+}
+
+# The size and nets of a schematic MOS dict, as a key.
+proc ::bench::signature {dev} {
+    return [list [dict get $dev model] [dict get $dev w] [dict get $dev l] \
+        [lsort [list [dict get $dev d] [dict get $dev s]]] [dict get $dev g] [dict get $dev b]]
+}
+
+proc ::bench::near_size {a b} { return [expr {abs($a - $b) <= 1e-3 * abs($b)}] }
+
+# The nets that the schematic device DEV's terminals TERMS must take for the netlist instance
+# INST's terminals ITERMS to match, as a dict of schematic net to netlist net (only for nets the
+# netlist does not hold), with BOUND holding earlier choices; "none" when they can't match.
+proc ::bench::bind_nets {dev inst terms iterms bound schematic_nets netlist_nets} {
+    set binding [dict create]
+    foreach t $terms it $iterms {
+        set net [dict get $dev $t]
+        set to [string toupper [dict get $inst $it]]
+        if {[dict exists $netlist_nets $net]} {
+            if {$to ne $net} {return none}
+        } elseif {[dict exists $bound $net]} {
+            if {[dict get $bound $net] ne $to} {return none}
+        } elseif {[dict exists $binding $net]} {
+            if {[dict get $binding $net] ne $to} {return none}
+        } else {
+            # a renamed net: one that the schematic does not name and no other net has taken
+            if {[dict exists $schematic_nets $to]} {return none}
+            foreach {from other} $bound {if {$other eq $to} {return none}}
+            foreach {from other} $binding {if {$other eq $to} {return none}}
+            dict set binding $net $to
+        }
+    }
+    return [lsort -stride 2 $binding]
+}
+
+# Paths of the instances of CELLS under subcircuit TOP of the SPICE files FILES, each prefixed by
+# PREFIX and lower case, as a list of path and cell pairs; subcircuits of FILES are walked.
+proc ::bench::cell_instances {files top cells prefix} {
+    set defined [dict create]
+    foreach file $files {
+        if {[catch {open $file r} f]} {error "bench: cannot read $file"}
+        set text [read $f]; close $f
+        foreach {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {
+            dict set defined [string tolower $name] $file
+        }
+    }
+    if {![dict exists $defined [string tolower $top]]} {error "bench: no subcircuit $top in $files"}
+    set out {}
+    foreach dev [subckt_devices [dict get $defined [string tolower $top]] $top] {
+        set model [dict get $dev model]
+        set path $prefix.[string tolower [dict get $dev name]]
+        if {[lsearch -exact -nocase $cells $model] >= 0} {
+            lappend out $path $model
+        } elseif {[dict exists $defined $model]} {
+            lappend out {*}[cell_instances $files $model $cells $path]
+        }
+    }
+    return $out
+}
+
+# The smallest ratio of RATIOS (a dict of key to value) as {key value}; an empty dict is an error.
+proc ::bench::smallest {ratios} {
+    if {[dict size $ratios] == 0} {error "bench: no values to take the smallest of"}
+    set best {}
+    dict for {key value} $ratios {
+        set value [meas::num $value $key]
+        if {$best eq {} || $value < [lindex $best 1]} {set best [list $key $value]}
+    }
+    return $best
+}
+
+# The value of largest magnitude of VALUES (a dict of key to signed value) as {key value}.
+proc ::bench::largest_magnitude {values} {
+    if {[dict size $values] == 0} {error "bench: no values to take the largest of"}
+    set best {}
+    dict for {key value} $values {
+        set value [meas::num $value $key]
+        if {$best eq {} || abs($value) > abs([lindex $best 1])} {set best [list $key $value]}
+    }
+    return $best
+}
