@@ -57,13 +57,13 @@ test: all
 seq-tb:
 	tclsh benches/seq_tb.tcl
 
-# Operating-point tables (design review R5, R9) at tt, ss_cold and ff_hot at 1.7 V; doc/design_review.rst
-# quotes them. Not part of `make test`.
+# Current-source headroom and node-pair CM (the source_headroom and swing_cm rows) at ss_cold and
+# ff_hot, each at 1.7 and 1.9 V, with the device table of each run. Not part of `make test`.
+OPTABLE_RUNS := ss_cold:1.7 ss_cold:1.9 ff_hot:1.7 ff_hot:1.9
 optables: all
-	signoff sim signoff/mentune.toml optable --corner tt --out build/optables/tt
-	signoff sim signoff/mentune.toml optable --corner ss_cold --out build/optables/ss_cold
-	signoff sim signoff/mentune.toml optable --corner ff_hot --at vdd=1.7 --out build/optables/ff_hot_1v7
-	@grep -h '^#' build/optables/*/spec/optable/*/command.log
+	@set -e; for run in $(OPTABLE_RUNS); do corner=$${run%%:*}; vdd=$${run##*:}; \
+	  signoff sim signoff/mentune.toml optable --corner $$corner --at vdd=$$vdd --out build/optables/$$corner-$$vdd; \
+	  echo "== optable $$corner, $$vdd V"; grep -h '^#\|^note\|=' build/optables/$$corner-$$vdd/spec/optable/*/command.log; done
 
 # Mismatch at 300 samples at tt and the per-block split of the cutoff and offset spread; the
 # design review quotes build/mc300/split.txt. Not part of `make test`.
