@@ -88,13 +88,14 @@ proc ::optable::chunks {list n} {
     return $out
 }
 
-# The operating point whose output differential is TARGET (V), found by secant steps from a
-# unity-gain guess; returns {input values}. Not reaching it within the step count is an error.
-proc ::optable::peak {target probes} {
+# The operating point whose output differential is TARGET (V), found by secant steps from the
+# point at rest (output differential REST) and a unity-gain guess; returns {input values}. Not
+# reaching it within the step count is an error.
+proc ::optable::peak {target probes rest} {
     variable peak_tol
     variable peak_steps
     set x0 0.0
-    set y0 [dict get [op 0.0 $probes] diff]
+    set y0 $rest
     set x1 $target
     for {set k 0} {$k < $peak_steps} {incr k} {
         set values [op $x1 $probes]
@@ -118,22 +119,22 @@ bench::main {
     set probes {}
     foreach {path cell} $instances {
         set cellinfo [dict get $devices $cell]
-        foreach dev [dict get $cellinfo mos] {set model([dict get $dev name]) [dict get $dev model]}
+        foreach dev [dict get $cellinfo mos] {set models([dict get $dev name]) [dict get $dev model]}
         dict for {name list} [dict get $cellinfo instances] {
             foreach inst $list {
-                foreach q {vds vdsat id} {lappend probes [optable::probe $path $inst $model($name) $q]}
+                foreach q {vds vdsat id} {lappend probes [optable::probe $path $inst $models($name) $q]}
             }
         }
     }
 
-    # four operating points: both codes, at rest and at either output peak
+    # both codes, at rest and at either output peak
     set points {}
     foreach c [lsort -unique -integer [list $code $::optable::code_high]] {
-        puts "note: code $c"
         bench::session_do trim [trim::select $c]
-        lappend points "code $c, rest" [optable::op 0.0 $probes]
+        set rest [optable::op 0.0 $probes]
+        lappend points "code $c, rest" $rest
         foreach sign {1 -1} {
-            lassign [optable::peak [expr {$sign * $::optable::peak}] $probes] input values
+            lassign [optable::peak [expr {$sign * $::optable::peak}] $probes [dict get $rest diff]] input values
             bench::note input_code${c}_[expr {$sign > 0 ? "pos" : "neg"}]_mv [expr {$input * 1e3}]
             lappend points "code $c, [expr {$sign > 0 ? "+" : "-"}]peak" $values
         }
@@ -154,18 +155,24 @@ bench::main {
                 foreach {label values} $points {
                     set id 0.0
                     foreach inst [dict get $cellinfo instances $name] {
-                        set vds [expr {abs([dict get $values [optable::probe $path $inst [dict get $mos($name) model] vds]])}]
-                        set vdsat [expr {abs([dict get $values [optable::probe $path $inst [dict get $mos($name) model] vdsat]])}]
-                        set id [expr {$id + abs([dict get $values [optable::probe $path $inst [dict get $mos($name) model] id]])}]
-                        set r [expr {$vds / $vdsat}]
-                        dict set ratios "$path.[string tolower $name] ($label)" $r
+                        set model [dict get $mos($name) model]
+                        set vds [dict get $values [optable::probe $path $inst $model vds]]
+                        set vdsat [dict get $values [optable::probe $path $inst $model vdsat]]
+                        set id [expr {$id + abs([dict get $values [optable::probe $path $inst $model id]])}]
+                        set r [bench::vds_over_vdsat $vds $vdsat]
+                        set vds [expr {abs($vds)}]; set vdsat [expr {abs($vdsat)}]
+                        set key "$path.[string tolower $name] ($label)"
+                        if {![dict exists $ratios $key] || $r < [dict get $ratios $key]} {dict set ratios $key $r}
                         if {$worst eq {} || $r < [lindex $worst 0]} {set worst [list $r $vds $vdsat $path $label]}
                     }
+
+                    # mirror ratio at the trimmed code, at rest
                     if {$label eq [lindex $points 0]} {
                         set ref 0.0
                         foreach diode [dict get $source refs] {
+                            set model [dict get $mos($diode) model]
                             foreach inst [dict get $cellinfo instances $diode] {
-                                set ref [expr {$ref + abs([dict get $values [optable::probe $path $inst [dict get $mos($diode) model] id]])}]
+                                set ref [expr {$ref + abs([dict get $values [optable::probe $path $inst $model id]])}]
                             }
                         }
                         lappend measured [expr {$id / $ref}]
@@ -192,8 +199,9 @@ bench::main {
         if {[llength $names]} {lappend left "$cell [string map {XM M} [join $names]]"}
     }
     puts "# detectors left out: [join $left {, }]"
+    puts "# mirror ratios: drawn, and measured at the trimmed code at rest over the cell's instances"
     puts [format "# %-10s %-7s %-7s %-11s %-10s %5s %8s %15s %7s %7s %7s  %s" \
-        cell device role reference W/L_um found drawn measured Vds_V Vdsat_V ratio "worst at"]
+        cell device role reference W/L_um inst drawn measured Vds_V Vdsat_V ratio "worst at"]
     foreach row $rows {
         lassign $row cell name role refs size found drawn mmin mmax r vds vdsat path label
         set ratio [expr {$role eq "cascode" ? "-" : [format %.3f $drawn]}]
@@ -209,8 +217,8 @@ bench::main {
     set errors [dict create]
     foreach {label values} $points {
         foreach {name p n} $::optable::pairs {
-            set cm [expr {([dict get $values v($p)] + [dict get $values v($n)]) / 2.0 - [dict get $values v(vcm)]}]
-            dict set errors "$name ($label)" [expr {$cm * 1e3}]
+            dict set errors "$name ($label)" \
+                [bench::cm_error_mv [dict get $values v($p)] [dict get $values v($n)] [dict get $values v(vcm)]]
         }
     }
     lassign [bench::largest_magnitude $errors] where err

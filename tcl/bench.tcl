@@ -495,3 +495,18 @@ proc ::bench::largest_magnitude {values} {
     }
     return $best
 }
+
+# Vds over Vdsat of one MOS from its signed op values; a finger drawn with its channel ends
+# swapped, or a pfet, reads both negative. A Vdsat of zero is an error.
+proc ::bench::vds_over_vdsat {vds vdsat} {
+    set vds [meas::num $vds Vds]
+    set vdsat [meas::num $vdsat Vdsat]
+    if {$vdsat == 0} {error "bench: Vdsat is zero"}
+    return [expr {abs($vds) / abs($vdsat)}]
+}
+
+# Common mode of the node pair at VP and VN against VCM, in mV (positive above VCM).
+proc ::bench::cm_error_mv {vp vn vcm} {
+    set vp [meas::num $vp VP]; set vn [meas::num $vn VN]; set vcm [meas::num $vcm VCM]
+    return [expr {(($vp + $vn) / 2.0 - $vcm) * 1e3}]
+}

@@ -182,4 +182,36 @@ test magnitude-5 {NaN is an error} -body {
     bench::largest_magnitude {a 1.0 b NaN}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test ratio-1 {Vds 0.25 V over Vdsat 0.1 V: 2.5} -body {
+    bench::vds_over_vdsat 0.25 0.1
+} -result 2.5
+
+test ratio-2 {a pfet or a swapped finger, both negative: 2.5 still} -body {
+    bench::vds_over_vdsat -0.25 -0.1
+} -result 2.5
+
+test ratio-3 {Vds 0.125 V over Vdsat 0.101 V: 1.238, below 1.4} -body {
+    format %.3f [bench::vds_over_vdsat 0.125 0.101]
+} -result 1.238
+
+test ratio-4 {a garbled Vdsat is an error} -body {
+    bench::vds_over_vdsat 0.25 abc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test ratio-5 {a zero Vdsat is an error} -body {
+    bench::vds_over_vdsat 0.25 0
+} -returnCodes error -match glob -result {*Vdsat is zero*}
+
+test cm-1 {0.95 and 0.93 V on a VCM of 0.9 V: +40 mV} -body {
+    format %.6f [bench::cm_error_mv 0.95 0.93 0.9]
+} -result 40.000000
+
+test cm-2 {the pair below VCM reads negative: -40 mV} -body {
+    format %.6f [bench::cm_error_mv 0.85 0.87 0.9]
+} -result -40.000000
+
+test cm-3 {a missing node voltage is an error} -body {
+    bench::cm_error_mv 0.95 {} 0.9
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests
