@@ -61,24 +61,35 @@ proc ::optable::probe {path inst model q} {
     return "@m.$path.[string tolower $inst].m$model\[$q\]"
 }
 
-# Operating point of the session at the input differential DIFF (V): returns a dict of every
-# probe's value, the node voltages and the output differential.
-proc ::optable::op {diff probes} {
+# Operating point of the session at the input differential DIFF (V): returns a dict of the node
+# voltages and the output differential (diff).
+proc ::optable::op {diff} {
     set half [expr {$diff / 2.0}]
     set C [list "alter @vip\[dc\] = $half" "alter @vin\[dc\] = [expr {-$half}]" "op"]
     set nodes {v(vcm) v(xdut.vtune) v(outp) v(outn)}
     foreach {name p n} $::optable::pairs {lappend nodes v($p) v($n)}
-    lappend C "print [join [lsort -unique $nodes]]"
-    foreach chunk [chunks $probes 40] {lappend C "print [join $chunk]"}
+    set nodes [lsort -unique $nodes]
+    lappend C "print [join $nodes]"
     set out [bench::session_do trim $C]
     set values [dict create]
-    foreach name [concat $nodes $probes] {dict set values $name [bench::value $out $name]}
+    foreach name $nodes {dict set values $name [bench::value $out $name]}
     set vt [dict get $values v(xdut.vtune)]
     set vcm [dict get $values v(vcm)]
     if {$vt < 0.3 || $vcm < 0.3} {
         error "optable: the bias chain is not up at input $diff V (VTUNE $vt V, VCM $vcm V)"
     }
     dict set values diff [expr {[dict get $values v(outp)] - [dict get $values v(outn)]}]
+    return $values
+}
+
+# VALUES with the device quantities PROBES of the last operating point added.
+proc ::optable::readout {values probes} {
+    # The prints go in batches, each read before the next is sent: a whole extracted filter's
+    # values overfill the pipe while the commands are still being written, and both sides stall.
+    foreach chunk [chunks $probes 40] {
+        set out [bench::session_do trim [list "print [join $chunk]"]]
+        foreach name $chunk {dict set values $name [bench::value $out $name]}
+    }
     return $values
 }
 
@@ -98,9 +109,9 @@ proc ::optable::peak {target probes rest} {
     set y0 $rest
     set x1 $target
     for {set k 0} {$k < $peak_steps} {incr k} {
-        set values [op $x1 $probes]
+        set values [op $x1]
         set y1 [dict get $values diff]
-        if {abs($y1 - $target) <= $peak_tol} {return [list $x1 $values]}
+        if {abs($y1 - $target) <= $peak_tol} {return [list $x1 [readout $values $probes]]}
         if {$y1 == $y0} {error "optable: the output does not follow the input near $x1 V"}
         set x2 [expr {$x1 + ($target - $y1) * ($x1 - $x0) / ($y1 - $y0)}]
         set x0 $x1; set y0 $y1; set x1 $x2
@@ -131,7 +142,7 @@ bench::main {
     set points {}
     foreach c [lsort -unique -integer [list $code $::optable::code_high]] {
         bench::session_do trim [trim::select $c]
-        set rest [optable::op 0.0 $probes]
+        set rest [optable::readout [optable::op 0.0] $probes]
         lappend points "code $c, rest" $rest
         foreach sign {1 -1} {
             lassign [optable::peak [expr {$sign * $::optable::peak}] $probes [dict get $rest diff]] input values
