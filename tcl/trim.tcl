@@ -12,17 +12,19 @@ namespace eval ::trim {
 }
 
 # AC response of the macro at CODE for each input CM offset in DCMS; returns a list of
-# {freqs magdb} pairs, one per offset. Also checks that the bias chain started (VTUNE up). Every
-# code runs in one ngspice session (trim.sp), which alters the code pins and the input CM.
+# {freqs magdb} pairs, one per offset. Also checks that the bias chain started (VTUNE up) at the
+# first offset. Every code runs in one ngspice session (trim.sp), which alters the code pins and
+# the input CM.
 proc ::trim::ac {code {dcms {0}}} {
     # one file set per code and set of offsets: ac_code8.0.ac, ac_code8_cm-0.02_0.02.0.ac, ...
     set name ac_code$code[expr {$dcms eq {0} ? "" : "_cm[join $dcms _]"}]
     set C [select $code]
-    lappend C "op" "print v(vcm) v(xdut.vtune) i(vdd)"
     set k 0
     foreach dcm $dcms {
         lappend C "alter @vip\[dc\] = $dcm" "alter @vin\[dc\] = $dcm"
         lappend C "ac dec 40 1k 100meg" "let h = db(v(outp)-v(outn))" "wrdata $name.$k.ac h"
+        # the bias levels from the AC's own operating point (keepopinfo), so no second one is solved
+        if {$k == 0} {lappend C "setplot previous" "print v(vcm) v(xdut.vtune)"}
         incr k
     }
     set out [bench::session_do trim $C]
@@ -46,7 +48,7 @@ proc ::trim::select {code} {
     if {![bench::session_exists trim]} {
         set L [bench::deck "trim AC" -code $code -inp {{ac 0.5}} -inn {{ac -0.5}}]
         # KLU: each AC run's operating point in two thirds of Sparse's time (not for transients)
-        lappend L ".option klu"
+        lappend L ".option klu" ".option keepopinfo"
         bench::session_open trim $L
     }
     set vdd [bench::vdd]
