@@ -8,7 +8,8 @@
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc
-    set ten 0.2e-6; set t0 3.0e-6; set t1 5.0e-6
+    # the window starts after ready and holds one whole cycle of 1 MHz
+    set ten 0.2e-6; set t0 2.0e-6; set t1 3.0e-6
     set L [bench::deck "function at code $code" -code $code -enable seq \
         -inp {{sin(0 25m 1meg)} {sin(0 25m 40meg)}} -inn {{sin(0 -25m 1meg)} {sin(0 -25m 40meg)}}]
     lappend L "VENA en_a 0 pwl(0 0 $ten 0 [expr {$ten + 200e-12}] [bench::vdd])"
