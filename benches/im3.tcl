@@ -5,7 +5,8 @@
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc
-    set t0 2.5e-6; set t1 4.5e-6
+    # the window starts 1 us after CM_HOLD falls, once the products have settled at ss_cold
+    set t0 1.8e-6; set t1 3.8e-6
     set L [bench::deck "im3 at code $code" -code $code -enable {pwl 100e-9 800e-9} \
         -inp {{sin(0 25m 4meg)} {sin(0 25m 4.5meg)}} -inn {{sin(0 -25m 4meg)} {sin(0 -25m 4.5meg)}}]
     lappend L ".save v(outp) v(outn)" ".control" "tran 0.5n $t1 0 0.5n uic"
