@@ -6,7 +6,8 @@ source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc
     set vdd [bench::vdd]
-    set ten 1.0e-6; set tend 5.0e-6
+    # the final window ends 2.5 us after en, past the slow CM and VTUNE tails at ss_cold
+    set ten 1.0e-6; set tend 3.5e-6
     # the supply ramps in 50 ns; the macro is in power-down until en
     set L [bench::deck "wakeup at code $code" -code $code -enable seq -supply "pwl(0 0 50n $vdd)"]
     lappend L "VENA en_a 0 pwl(0 0 $ten 0 [expr {$ten + 200e-12}] $vdd)"
