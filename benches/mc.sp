@@ -11,6 +11,7 @@ VIN inn_s vcmb dc 0 ac -0.5
 RIP inp_s inp 50
 RIN inn_s inn 50
 .save v(outp) v(outn) v(xdut.b1p) v(xdut.b1n) v(xdut.vtune) v(vcm)
+.save v(xdut.xbq1.ap) v(xdut.xbq1.an) v(xdut.xbq2.ap) v(xdut.xbq2.an)
 .save @m.xdut.xref.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmtu.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xdist.xmb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmb2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xdist.xmb3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdist.xmb4.msky130_fd_pr__pfet_01v8[id]
@@ -40,6 +41,13 @@ let ib8 = abs(@m.xdut.xdist.xmb8.msky130_fd_pr__pfet_01v8[id])
 set wr_singlescale
 set wr_vecnames
 wrdata mc.bias vd1 iref itune v(xdut.vtune) v(vcm) ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8
+
+* common mode of each node pair against VCM, the output pair last
+let cm_a1 = (v(xdut.xbq1.ap)+v(xdut.xbq1.an))/2 - v(vcm)
+let cm_b1 = (v(xdut.b1p)+v(xdut.b1n))/2 - v(vcm)
+let cm_a2 = (v(xdut.xbq2.ap)+v(xdut.xbq2.an))/2 - v(vcm)
+let cm_out = (v(outp)+v(outn))/2 - v(vcm)
+wrdata mc.cm cm_a1 cm_b1 cm_a2 cm_out
 
 * the AC's operating point falls back on a transient operating point when Newton fails, which
 * takes the PWL wake-up at time 0 (power-down): hold BIAS_EN high and CM_HOLD low from t = 0

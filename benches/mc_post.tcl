@@ -20,6 +20,20 @@ if {[catch {
     foreach name $names scale $scales v [lrange $columns 1 end] {
         puts [format "note: %s %.6g" $name [expr {$scale * [meas::mean $t $v 2.0e-6 2.5e-6]}]]
     }
+
+    # CM error of each node pair at the end of the transient, and the worst
+    set columns [meas::read_table [file join $dir mc.cm]]
+    if {[llength $columns] != 5} {
+        error "mc.cm has [llength $columns] columns, not 5"
+    }
+    set t [lindex $columns 0]
+    set errors {}
+    foreach name {a1 b1 a2 out} v [lrange $columns 1 end] {
+        set error_mv [expr {1e3 * [meas::interp $t $v 2.5e-6]}]
+        puts [meas::fmt cm_err_${name}_mv $error_mv]
+        lappend errors $error_mv
+    }
+    puts [meas::fmt cm_err_mv [meas::worst_abs $errors]]
 } msg]} {
     puts stderr "mc_post: $msg"
     exit 1

@@ -457,6 +457,15 @@ proc ::meas::worst_min {l} {
     return [tcl::mathfunc::min {*}$l]
 }
 
+# Largest magnitude among the elements of LIST, as an absolute value.
+proc ::meas::worst_abs {l} {
+    set worst 0.0
+    foreach x [nums $l worst_abs] {
+        if {abs($x) > $worst} {set worst [expr {abs($x)}]}
+    }
+    return $worst
+}
+
 # The line "NAME = VALUE" that signoff reads as a figure (VALUE with %.6g).
 proc ::meas::fmt {name value} {
     return [format "%s = %.6g" $name [num $value $name]]

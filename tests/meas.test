@@ -411,6 +411,26 @@ test worst-9 {NaN and Inf are errors} -body {
     list [catch {meas::worst_max {1 NaN}}] [catch {meas::worst_min {1 -Inf}}]
 } -result {1 1}
 
+test worst-10 {worst_abs of 0.8 -2.5 1.9: the negative one, as 2.5} -body {
+    meas::worst_abs {0.8 -2.5 1.9}
+} -result 2.5
+
+test worst-11 {worst_abs of the same values in the other order} -body {
+    meas::worst_abs {1.9 -2.5 0.8}
+} -result 2.5
+
+test worst-12 {worst_abs of -1.2 3.4 -3.3: the positive one} -body {
+    list [meas::worst_abs {-1.2 3.4 -3.3}] [meas::worst_abs {-3.3 3.4 -1.2}]
+} -result {3.4 3.4}
+
+test worst-13 {worst_abs of an empty list is an error} -body {
+    meas::worst_abs {}
+} -returnCodes error -match glob -result {meas: *empty*}
+
+test worst-14 {worst_abs of a list holding "abc" is an error} -body {
+    meas::worst_abs {1.0 abc}
+} -returnCodes error -match glob -result {meas: *not a finite number*}
+
 # ---- read_table and interp --------------------------------------------------------------------
 
 test read_table-1 {ngspice wrdata with wr_singlescale and wr_vecnames: 3 columns, 65 rows} -body {
