@@ -313,7 +313,7 @@ foreach {side input note} {
 # CMFB pairs
 sch::row 1000
 sch::mos nfet MA1 VDD SENP TA VSS $cmfb_w $cmfb_l 1 \
-  "CMFB pair A: OUTP against VCM, 6 uA a device (tt); W=3 and L=2 for the CM loops' margin with three cells on a node (cmstep, ss_cold)"
+  "CMFB pair A: SENP (OUTP in every biquad) against VCM, 6 uA a device (tt); W=3 and L=2 for the CM loops' margin with three cells on a node (cmstep, ss_cold)"
 sch::mos nfet MA2 D VCM TA VSS $cmfb_w $cmfb_l 1 \
   "output CM up: less is taken from D, so more is sunk at the outputs"
 sch::mos nfet MB1 VDD SENN TB VSS $cmfb_w $cmfb_l 1 "pair B: SENN against VCM"
