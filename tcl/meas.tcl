@@ -406,6 +406,82 @@ proc ::meas::sigma {l} {
     return [expr {sqrt($ss / ($n - 1))}]
 }
 
+# ---- Loop gain --------------------------------------------------------------------------------
+
+# PHASES (degrees) with whole turns added so that each point lies within 180 deg of the one
+# before it; the first point is kept.
+proc ::meas::unwrap_deg {phases} {
+    set phases [nums $phases phase]
+    set prev [lindex $phases 0]
+    set out [list $prev]
+    foreach p [lrange $phases 1 end] {
+        set p [expr {$p - 360.0 * round(($p - $prev) / 360.0)}]
+        lappend out $p
+        set prev $p
+    }
+    return $out
+}
+
+# Crossings of LEVEL by Y over frequencies F, each as {f direction}, direction -1 falling and
+# +1 rising, interpolated linearly in log10(f). A sample exactly at LEVEL counts as above it.
+proc ::meas::crossings {f y level} {
+    lassign [curve $f $y] f y
+    if {[lindex $f 0] <= 0} {error "meas: frequencies must be positive"}
+    set level [num $level LEVEL]
+    set out {}
+    set n [llength $f]
+    for {set i 1} {$i < $n} {incr i} {
+        set h [expr {$i - 1}]
+        set a [expr {[lindex $y $h] - $level}]
+        set b [expr {[lindex $y $i] - $level}]
+        if {($a >= 0 && $b < 0) || ($a < 0 && $b >= 0)} {
+            set x [lerp $a [expr {log10([lindex $f $h])}] $b [expr {log10([lindex $f $i])}] 0.0]
+            lappend out [list [expr {pow(10.0, $x)}] [expr {$b < 0 ? -1 : 1}]]
+        }
+    }
+    return $out
+}
+
+# Margins of a negative-feedback loop from its loop gain T, given by its real and imaginary parts
+# RE and IM over frequencies F (T is positive at DC). Returns a dict: dc_db (|T| at the first
+# point), ugf and pm, the crossing of 0 dB with the smallest phase margin (180 deg plus the
+# phase of T, unwrapped from the first point and interpolated in log10(f)), and crossings (their
+# count). Errors when |T| never crosses 0 dB, when it is still above 0 dB at the last point
+# (a crossing may lie beyond), or when T starts more than 90 deg from positive (positive feedback).
+proc ::meas::loop_margin {f re im} {
+    lassign [curve $f $re] f re
+    lassign [curve $f $im] f im
+    set db {}
+    set phase {}
+    foreach x $re y $im {
+        set mag [expr {hypot($x, $y)}]
+        if {$mag == 0} {error "meas: loop gain is zero"}
+        lappend db [expr {20.0 * log10($mag)}]
+        lappend phase [expr {atan2($y, $x) * 180.0 / acos(-1.0)}]
+    }
+    set phase [unwrap_deg $phase]
+    if {abs([lindex $phase 0]) > 90.0} {
+        error "meas: loop gain starts at [format %.1f [lindex $phase 0]] deg: positive feedback"
+    }
+    if {[lindex $db end] >= 0} {
+        error "meas: loop gain still above 0 dB at [lindex $f end] Hz"
+    }
+    set cross [crossings $f $db 0.0]
+    if {[llength $cross] == 0} {
+        error "meas: loop gain never crosses 0 dB ([format %.2f [lindex $db 0]] dB at [lindex $f 0] Hz)"
+    }
+    set logf {}
+    foreach x $f {lappend logf [expr {log10($x)}]}
+    set best {}
+    foreach c $cross {
+        set fc [lindex $c 0]
+        set pm [expr {180.0 + [interp $logf $phase [expr {log10($fc)}]]}]
+        if {$best eq {} || $pm < [lindex $best 1]} {set best [list $fc $pm]}
+    }
+    return [dict create dc_db [lindex $db 0] ugf [lindex $best 0] pm [lindex $best 1] \
+        crossings [llength $cross]]
+}
+
 # ---- Figures ----------------------------------------------------------------------------------
 
 

@@ -535,4 +535,123 @@ test mean-3 {an empty window is an error} -body {
 } -returnCodes error -match glob -result {*empty window*}
 
 
+# ---- unwrap_deg, crossings and loop_margin (CM loop bench) -------------------------------------
+
+# Loop gain A / ((1 + jf/p1)(1 + jf/p2)...) on a log grid of PERDEC points a decade from F0 to F1,
+# as {f re im}.
+proc pole_loop {a poles {f0 1e3} {f1 1e9} {perdec 40}} {
+    set f {}; set re {}; set im {}
+    set n [expr {round($perdec * log10($f1 / $f0))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set fk [expr {$f0 * pow(10.0, double($k) / $perdec)}]
+        set x [expr {double($a)}]; set y 0.0
+        foreach p $poles {
+            set u [expr {$fk / $p}]
+            set d [expr {1.0 + $u * $u}]
+            lassign [list [expr {($x + $y * $u) / $d}] [expr {($y - $x * $u) / $d}]] x y
+        }
+        lappend f $fk; lappend re $x; lappend im $y
+    }
+    return [list $f $re $im]
+}
+
+# Unity-gain frequency and phase margin of the same loop, solved exactly, as {ugf pm}.
+proc pole_margin {a poles} {
+    set lo 1.0; set hi 1e12
+    for {set it 0} {$it < 200} {incr it} {
+        set m [expr {sqrt($lo * $hi)}]
+        set mag [expr {abs(double($a))}]
+        foreach p $poles {set mag [expr {$mag / hypot(1.0, $m / $p)}]}
+        if {$mag > 1.0} {set lo $m} else {set hi $m}
+    }
+    set pm 180.0
+    foreach p $poles {set pm [expr {$pm - atan($m / $p) * 180.0 / $::PI}]}
+    return [list $m $pm]
+}
+
+test unwrap_deg-1 {a phase that passes -180 deg keeps falling} -body {
+    meas::unwrap_deg {-170 170 150 -160}
+} -result {-170.0 -190.0 -210.0 -160.0}
+
+test unwrap_deg-2 {a phase that passes +180 deg keeps rising} -body {
+    meas::unwrap_deg {170 -170 -150 160}
+} -result {170.0 190.0 210.0 160.0}
+
+test unwrap_deg-3 {several whole turns between two points are taken out} -body {
+    meas::unwrap_deg {10 735 -5}
+} -result {10.0 15.0 -5.0}
+
+test unwrap_deg-4 {an empty list is an error} -body {
+    meas::unwrap_deg {}
+} -returnCodes error -match glob -result {meas: *empty*}
+
+test crossings-1 {a falling and a rising crossing of 0, interpolated in log10(f)} -body {
+    set c [meas::crossings {1e3 1e4 1e5 1e6} {10 -10 -10 10} 0]
+    list [llength $c] [near [lindex $c 0 0] [expr {sqrt(1e7)}] 1e-9] [lindex $c 0 1] \
+        [near [lindex $c 1 0] [expr {sqrt(1e11)}] 1e-9] [lindex $c 1 1]
+} -result {2 ok -1 ok 1}
+
+test crossings-2 {a curve that stays above the level has no crossing} -body {
+    meas::crossings {1e3 1e4 1e5} {3 2 1} 0
+} -result {}
+
+test crossings-3 {a frequency of zero is an error} -body {
+    meas::crossings {0 1e4 1e5} {3 2 1} 0
+} -returnCodes error -match glob -result {meas: *positive*}
+
+test loop_margin-1 {two poles, 40 dB: DC gain, UGF within 0.5 % and PM within 0.3 deg} -body {
+    lassign [pole_loop 100 {1e5 20e6}] f re im
+    lassign [pole_margin 100 {1e5 20e6}] ugf pm
+    set m [meas::loop_margin $f $re $im]
+    list [near [dict get $m dc_db] 40.0 1e-4] [near [dict get $m ugf] $ugf 0.005] \
+        [near_abs [dict get $m pm] $pm 0.3] [dict get $m crossings]
+} -result {ok ok ok 1}
+
+test loop_margin-2 {three poles past -180 deg at the crossing: a negative PM, unwrapped} -body {
+    lassign [pole_loop 1000 {1e5 5e6 40e6}] f re im
+    lassign [pole_margin 1000 {1e5 5e6 40e6}] ugf pm
+    set m [meas::loop_margin $f $re $im]
+    list [expr {$pm < 0}] [near [dict get $m ugf] $ugf 0.005] [near_abs [dict get $m pm] $pm 0.3]
+} -result {1 ok ok}
+
+test loop_margin-3 {ngspice AC of a three-pole loop broken by a series source: 59.96 dB at 1 kHz, 63.0 deg at 9.09 MHz} -body {
+    lassign [meas::read_table [file join $cases loop_three_pole.txt]] f re - im
+    lassign [pole_margin 1000 {1e4 20e6 200e6}] ugf pm
+    set m [meas::loop_margin $f $re $im]
+    list [near [dict get $m dc_db] 59.957 1e-4] [near [dict get $m ugf] $ugf 0.005] \
+        [near_abs [dict get $m pm] $pm 0.3] [near_abs $pm 63.009 0.001]
+} -result {ok ok ok ok}
+
+test loop_margin-4 {a loop below 0 dB everywhere has no margin: an error} -body {
+    lassign [pole_loop 0.5 {1e5 20e6}] f re im
+    meas::loop_margin $f $re $im
+} -returnCodes error -match glob -result {meas: loop gain never crosses 0 dB*}
+
+test loop_margin-5 {a loop still above 0 dB at the last point is an error} -body {
+    lassign [pole_loop 100 {1e5 20e6} 1e3 1e6] f re im
+    meas::loop_margin $f $re $im
+} -returnCodes error -match glob -result {meas: *still above 0 dB*}
+
+test loop_margin-6 {a loop gain negative at DC (positive feedback) is an error} -body {
+    lassign [pole_loop -100 {1e5 20e6}] f re im
+    meas::loop_margin $f $re $im
+} -returnCodes error -match glob -result {meas: *positive feedback}
+
+test loop_margin-7 {a resonance that lifts the gain above 0 dB again: the smallest margin of three crossings} -body {
+    # 20 dB with a pole at 1 MHz, times a pair at 50 MHz with Q = 20 (peak about +12 dB there)
+    set f {}; set re {}; set im {}
+    for {set k 0} {$k <= 240} {incr k} {
+        set fk [expr {1e3 * pow(10.0, $k / 40.0)}]
+        set u [expr {$fk / 50e6}]
+        set dr [expr {1.0 - $u * $u}]; set di [expr {$u / 20.0}]
+        set x [expr {10.0 / (1.0 + ($fk / 1e6) ** 2)}]; set y [expr {-10.0 * ($fk / 1e6) / (1.0 + ($fk / 1e6) ** 2)}]
+        set d [expr {$dr * $dr + $di * $di}]
+        lappend f $fk
+        lappend re [expr {($x * $dr + $y * $di) / $d}]
+        lappend im [expr {($y * $dr - $x * $di) / $d}]
+    }
+    set m [meas::loop_margin $f $re $im]
+    list [dict get $m crossings] [expr {[dict get $m ugf] > 40e6}] [expr {[dict get $m pm] < 0}]
+} -result {3 1 1}
+
 cleanupTests
