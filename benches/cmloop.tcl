@@ -83,7 +83,13 @@ proc ::cmloop::break_sense {source target ports} {
 }
 
 bench::main {
-    lassign [trim::search] code fc
+    # a filter that no code trims (a node pair latched) is still measured, at the typical code
+    if {[catch {trim::search} res]} {
+        puts "note: trim found no code: $res"
+        set code $::trim::start
+    } else {
+        lassign $res code fc
+    }
     bench::session_close_all
 
     # the deck on its own biquad copy
@@ -144,9 +150,11 @@ bench::main {
         if {[catch {meas::loop_margin $f $re $im} m]} {
             puts "note: pair $name has no phase margin: $m"
             lappend open $name
-            set dc [expr {20.0 * log10(hypot([lindex $re 0], [lindex $im 0]))}]
-            bench::note dc_gain_${name}_db $dc
-            lappend gains $dc
+            set dc [expr {hypot([lindex $re 0], [lindex $im 0])}]
+            if {$dc > 0} {
+                bench::note dc_gain_${name}_db [expr {20.0 * log10($dc)}]
+                lappend gains [expr {20.0 * log10($dc)}]
+            }
             continue
         }
         bench::note dc_gain_${name}_db [dict get $m dc_db]
@@ -159,7 +167,7 @@ bench::main {
         lappend pms [dict get $m pm]
     }
 
-    bench::note dc_gain_db [meas::worst_min $gains]
+    if {[llength $gains]} {bench::note dc_gain_db [meas::worst_min $gains]}
     if {[llength $open]} {
         puts "note: no pm_deg figure: no phase margin for [join $open {, }]"
     } else {
