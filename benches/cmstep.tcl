@@ -89,14 +89,15 @@ bench::main {
     lassign [meas::step_response $t [lindex $cols $k] $ts $::cmstep::t_end $tail] os step
     bench::note vtune_step_mv [expr {$step * 1e3}]
 
-    # An overshoot read on a pair away from VCM would judge another operating point: no figure.
+    # An overshoot or a shift read on a pair away from VCM would judge another operating point,
+    # where devices in triode hold the CM: no figure.
     if {[llength $off]} {
-        puts "note: no overshoot_pct figure: CM of [join $off {, }] more than\
+        puts "note: no overshoot_pct or cm_shift_mv_per_ua figure: CM of [join $off {, }] more than\
             [format %g [expr {$::cmstep::vcm_band * 1e3}]] mV from VCM before its step"
     } else {
         bench::figure overshoot_pct [meas::worst_max $overshoots]
+        bench::figure cm_shift_mv_per_ua [meas::worst_max $shifts]
     }
     bench::figure vtune_overshoot_pct $os
-    bench::figure cm_shift_mv_per_ua [meas::worst_max $shifts]
     bench::note code $code
 }

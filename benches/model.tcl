@@ -15,8 +15,12 @@ bench::main {
     set cells [model::fixture $code]
     set biquads [model::biquad_params]
     set sides {}
-    foreach stage {1 2} {lappend sides [dict get $biquads $stage wa] [dict get $biquads $stage wb]}
-    set mims [model::mim $sides]
+    set grounded {}
+    foreach stage {1 2} {
+        lappend sides [dict get $biquads $stage wa] [dict get $biquads $stage wb]
+        lappend grounded [dict get $biquads $stage ga] [dict get $biquads $stage gb]
+    }
+    set mims [model::mim $sides $grounded]
     set card [model::card $cells $mims $biquads]
 
     # model filter

@@ -274,18 +274,18 @@ proc placement {} {
     # CM sinks and CMFB pairs, mirrored about MND
     row
     mos MOP   n 3 1 {SOP OUTP SOP OUTP SOP} D
-    mos MA1   n 3 2 {VDD TA} SENP
-    mos MA2   n 3 2 {D TA} VCM
-    mos MTA   n 20 2 {TA VSS} T
+    mos MA1   n 8 2 {VDD TA} SENP
+    mos MA2   n 8 2 {D TA} VCM
+    mos MTA   n 20 2 {TA VSS TA} T
     mos MND   n 6 1 {D SND} D
-    mos MTB   n 20 2 {TB VSS} T
-    mos MB2   n 3 2 {D TB} VCM
-    mos MB1   n 3 2 {VDD TB} SENN
+    mos MTB   n 20 2 {TB VSS TB} T
+    mos MB2   n 8 2 {D TB} VCM
+    mos MB1   n 8 2 {VDD TB} SENN
     mos MON   n 3 1 {SON OUTN SON OUTN SON} D
 
     # bias NMOS, start boost, power-down switches
     row
-    mos MNT   n 20 2 {T VSS} T
+    mos MNT   n 20 2 {T VSS T} T
     mos MNM   n 0.5 2 {VA VSS} IB
     mos MIB   n 1 2 {VSS IB VSS IB VSS IB} IB
     set stripes {VSS}
@@ -336,13 +336,13 @@ proc placement {} {
 
     # source resistors
     row
-    resistor RPPA 5.73 28.51 VDD SPPA
-    resistor RPNA 5.73 28.51 VDD SPNA
-    resistor RPNB 5.73 28.51 VDD SPNB
-    resistor RPPB 5.73 28.51 VDD SPPB
-    resistor RPD  5.73 24.1  VDD SPD
-    resistor RPT  1.41 38.3  VDD SPT
-    resistor RPB  5.73 34    VDD SPB
+    resistor RPPA 5.73 17.11 VDD SPPA
+    resistor RPNA 5.73 17.11 VDD SPNA
+    resistor RPNB 5.73 17.11 VDD SPNB
+    resistor RPPB 5.73 17.11 VDD SPPB
+    resistor RPD  5.73 14.46 VDD SPD
+    resistor RPT  1.41 22.98 VDD SPT
+    resistor RPB  5.73 20.40 VDD SPB
     resistor RND  1.41 13.4  SND VSS
     resistor ROP  1.41 6.7   SOP VSS
     resistor RON  1.41 6.7   SON VSS

@@ -48,7 +48,7 @@ proc ::model::spice_lines {file} {
     return $lines
 }
 
-# Per biquad (1 from INP, 2 to OUTP) its MIM sides wa and wb (um) and wire loads cwa and cwb (F),
+# Per biquad (1 from INP, 2 to OUTP) its MIM sides wa, wb, ga and gb (um) and wire loads cwa and cwb (F),
 # from the biquad instances of netlist/mentune.spice over the defaults of netlist/biquad.spice.
 proc ::model::biquad_params {} {
     set root $::bench::root
@@ -83,7 +83,7 @@ proc ::model::biquad_params {} {
         } else {
             error "model: biquad [lindex $words 0] is neither on INP/INN nor on OUTP/OUTN"
         }
-        foreach key {wa wb cwa cwb} {
+        foreach key {wa wb ga gb cwa cwb} {
             if {![dict exists $params $key]} {error "model: biquad [lindex $words 0] has no $key"}
             dict set found $stage $key [spice_number [dict get $params $key]]
         }
@@ -96,9 +96,10 @@ proc ::model::biquad_params {} {
 
 # ---- MIM pairs ----------------------------------------------------------------------------------
 
-# Per-side capacitance (F) of the floating MIM pair of each side in SIDES (um), as biquad.spice
-# places it: two anti-parallel square halves between the two sides of a node.
-proc ::model::mim {sides} {
+# Per-side differential capacitance (F) of each node's MIMs, as biquad.spice places them: for each
+# side in SIDES (um) two anti-parallel square halves between the two sides of the node, and for
+# each side in GROUNDED (um, 0 for none) a square from either side to VSS.
+proc ::model::mim {sides {grounded {}}} {
     variable frequency
     set L [list "* MIM pairs at the corner (written by [file tail [info script]])"]
     lappend L ".include [bench::env HEADER]"
@@ -106,6 +107,11 @@ proc ::model::mim {sides} {
     foreach side $sides {
         lappend L "XC${k}a p$k n$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side MF=1"
         lappend L "XC${k}b n$k p$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side MF=1"
+        set g [lindex $grounded $k]
+        if {$g ne "" && $g > 0} {
+            lappend L "XG${k}a p$k 0 sky130_fd_pr__cap_mim_m3_1 W=$g L=$g MF=1"
+            lappend L "XG${k}b n$k 0 sky130_fd_pr__cap_mim_m3_1 W=$g L=$g MF=1"
+        }
         lappend L "VP$k p$k 0 dc 0 ac 0.5" "VN$k n$k 0 dc 0 ac -0.5"
         incr k
     }

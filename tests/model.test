@@ -40,8 +40,9 @@ test biquads-1 {both biquads, in either order, continuation lines and defaults} 
     set b [model::biquad_params]
     list [format %.4g [dict get $b 1 wa]] [format %.4g [dict get $b 1 wb]] \
         [format %.3g [dict get $b 1 cwb]] [format %.4g [dict get $b 2 wb]] \
-        [format %.3g [dict get $b 2 cwa]]
-} -result {10.8 27.85 5e-14 15.97 4e-14}
+        [format %.3g [dict get $b 2 cwa]] [format %.3g [dict get $b 1 ga]] \
+        [format %.3g [dict get $b 2 ga]]
+} -result {10.8 27.85 5e-14 15.97 4e-14 20 21}
 
 test biquads-2 {a netlist with one biquad is an error} -body {
     set ::bench::root [file join $cases one_biquad]

@@ -31,13 +31,14 @@ set cmff_nf          2
 set cmff_units       2
 
 # CMFB pairs and tails
-# Each pair device runs at 6 uA (tt). L=2 keeps the node pairs within 6 mV of VCM over supply and
-# corners. The pairs' width sets the CM loops' margin on node A, which three cells load: the CM
-# step overshoot at ss_cold (cmstep, extracted cells) is 24.5 % at W=4 and 20.7 % at W=3. The
-# tails are 1:1 of MNT and wide enough to stay saturated under the pairs.
-set cmfb_w           3
+# Each pair device runs at 6 uA (tt). W=8 and L=2 give 1.5 times the CM loop gain of W=3, so that
+# a node pair's CM stays within VCM +-10 mV at 3 sigma of mismatch. Node A's loop is held down by
+# its grounded MIMs and by g2 and g3 sensing one side each (biquad.spice). The tails are 1:1 of
+# MNT, in two fingers of 20 so that they stay saturated at the output peaks at ff_hot, 1.7 V.
+set cmfb_w           8
 set cmfb_l           2
-set tail_w           20
+set tail_w           40
+set tail_nf          2
 set tail_l           2
 
 # output sinks
@@ -55,28 +56,28 @@ set sink_diode_r_l   13.4
 
 # output sources and their bias
 # Each output source is two halves (MPPA and MPPB at OUTP) that together carry the main current
-# plus a margin of 32 uA (tt), with L=4 for DC gain. Each half has its own 1.65 kohm resistor,
+# plus a margin of 32 uA (tt), with L=4 for DC gain. Each half has its own 1.0 kohm resistor,
 # which halves the resistor mismatch (offset). MPD feeds D with half an output source plus one
 # CMFB tail (7/12 of MPP). MPT sets the tails to 1/12 of MPP from VBP, so D stays balanced at
-# every code. The length of RPD was set in simulation for node pairs at VCM, and that of RPT for
-# tails at 1/12 of MPP.
+# every code. The resistors are 0.6 of their first lengths, so that VBP stays 0.158 V above VSS at
+# ss_cold, code 29, and MNY saturated (Vds 1.49 Vdsat); their ratios are kept.
 set source_w         240
 set source_nf        12
 set source_l         4
-set source_r_l       28.51
+set source_r_l       17.11
 set feed_w           140
 set feed_nf          7
-set feed_r_l         24.1
+set feed_r_l         14.46
 set tail_ref_w       20
 set tail_ref_nf      1
-set tail_ref_r_l     38.3
+set tail_ref_r_l     22.98
 
 # bias diode
 # MPB is 2/5 of an output source and carries 64 uA (tt). VBP is within 1 % by 0.32 us at ss_cold,
 # with 20 uA of margin at ss_cold. RPB is scaled as MPB.
 set bias_w           96
 set bias_nf          6
-set bias_r_l         34
+set bias_r_l         20.40
 
 # main-current replica
 # MRB is one side at 1/8 with its input at VCM, so VBP follows the main current over codes and
@@ -313,14 +314,14 @@ foreach {side input note} {
 # CMFB pairs
 sch::row 1000
 sch::mos nfet MA1 VDD SENP TA VSS $cmfb_w $cmfb_l 1 \
-  "CMFB pair A: SENP (OUTP in every biquad) against VCM, 6 uA a device (tt); W=3 and L=2 for the CM loops' margin with three cells on a node (cmstep, ss_cold)"
+  "CMFB pair A: SENP against VCM, 6 uA a device (tt); W=8 for CM loop gain"
 sch::mos nfet MA2 D VCM TA VSS $cmfb_w $cmfb_l 1 \
   "output CM up: less is taken from D, so more is sunk at the outputs"
 sch::mos nfet MB1 VDD SENN TB VSS $cmfb_w $cmfb_l 1 "pair B: SENN against VCM"
 sch::mos nfet MB2 D VCM TB VSS $cmfb_w $cmfb_l 1 "as MA2"
-sch::mos nfet MTA TA T VSS VSS $tail_w $tail_l 1 \
+sch::mos nfet MTA TA T VSS VSS $tail_w $tail_l $tail_nf \
   "tail of pair A, 1:1 of MNT; wide so it stays saturated under the pair"
-sch::mos nfet MTB TB T VSS VSS $tail_w $tail_l 1 "tail of pair B"
+sch::mos nfet MTB TB T VSS VSS $tail_w $tail_l $tail_nf "tail of pair B"
 
 # output sinks on D
 sch::row 1250
@@ -357,7 +358,7 @@ sch::mos pfet MPB VBP VBP SPB VDD $bias_w $source_l $bias_nf \
 
 # source degeneration
 foreach {name note} {
-  RPPA1 "degeneration of one source half, 1.65 kohm: two halves a side halve the resistor mismatch (offset)"
+  RPPA1 "degeneration of one source half, 1.0 kohm: two halves a side halve the resistor mismatch (offset)"
   RPPB1 ""
   RPNA1 ""
   RPNB1 ""
@@ -367,7 +368,7 @@ foreach {name note} {
 sch::res 5p73 RPD VDD SPD $feed_r_l "scaled as MPD, length set in simulation for node pairs at VCM"
 sch::res 1p41 RPT VDD SPT $tail_ref_r_l "sets the tails to 1/12 of MPP (length set in simulation)"
 sch::res 5p73 RPB VDD SPB $bias_r_l "scaled as MPB"
-sch::mos nfet MNT T T VSS VSS $tail_w $tail_l 1 "tail diode"
+sch::mos nfet MNT T T VSS VSS $tail_w $tail_l $tail_nf "tail diode"
 
 # ==================================================================================================
 # Main-current replica
