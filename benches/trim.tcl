@@ -5,8 +5,9 @@
 source [file join [pwd] tcl trim.tcl]
 bench::main {
     lassign [trim::search] code fc
-    # the nominal input CM's response is the search's own; only the +-20 mV offsets are new runs
-    set res [linsert [trim::ac $code {-0.02 0.02}] 0 [trim::response $code]]
+    # the nominal input CM's response is the search's own; only the +-20 mV offsets are new runs,
+    # and of those only the 1 kHz point, the first of the full sweep, is read
+    set res [linsert [trim::ac $code {-0.02 0.02} "lin 1 1k 1k"] 0 [trim::response $code]]
     set worst 0.0
     foreach r $res {
         lassign $r f h

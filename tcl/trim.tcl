@@ -11,18 +11,18 @@ namespace eval ::trim {
     variable cache
 }
 
-# AC response of the macro at CODE for each input CM offset in DCMS; returns a list of
-# {freqs magdb} pairs, one per offset. Also checks that the bias chain started (VTUNE up) at the
-# first offset. Every code runs in one ngspice session (trim.sp), which alters the code pins and
-# the input CM.
-proc ::trim::ac {code {dcms {0}}} {
+# AC response of the macro at CODE for each input CM offset in DCMS, over SWEEP (the arguments
+# of ngspice's ac); returns a list of {freqs magdb} pairs, one per offset. Also checks that the
+# bias chain started (VTUNE up) at the first offset. Every code runs in one ngspice session
+# (trim.sp), which alters the code pins and the input CM.
+proc ::trim::ac {code {dcms {0}} {sweep "dec 40 1k 100meg"}} {
     # one file set per code and set of offsets: ac_code8.0.ac, ac_code8_cm-0.02_0.02.0.ac, ...
     set name ac_code$code[expr {$dcms eq {0} ? "" : "_cm[join $dcms _]"}]
     set C [select $code]
     set k 0
     foreach dcm $dcms {
         lappend C "alter @vip\[dc\] = $dcm" "alter @vin\[dc\] = $dcm"
-        lappend C "ac dec 40 1k 100meg" "let h = db(v(outp)-v(outn))" "wrdata $name.$k.ac h"
+        lappend C "ac $sweep" "let h = db(v(outp)-v(outn))" "wrdata $name.$k.ac h"
         # the bias levels from the AC's own operating point (keepopinfo), so no second one is solved
         if {$k == 0} {lappend C "setplot previous" "print v(vcm) v(xdut.vtune)"}
         incr k
