@@ -53,6 +53,9 @@ wrdata mc.cm cm_a1 cm_b1 cm_a2 cm_out
 * takes the PWL wake-up at time 0 (power-down): hold BIAS_EN high and CM_HOLD low from t = 0
 alter @ven[pwl] = [ 0 $&vdd_c 1e-6 $&vdd_c ]
 alter @vch[pwl] = [ 0 0 1e-6 0 ]
+* the AC on KLU, whose operating point takes half of Sparse's time; the transient above stays on
+* Sparse, where it is faster
+option klu
 ac dec 40 1k 100meg
 let h = db(v(outp)-v(outn))
 wrdata mc.ac h
