@@ -9,7 +9,9 @@ bench::main {
     set t0 1.8e-6; set t1 3.8e-6
     set L [bench::deck "im3 at code $code" -code $code -enable {pwl 100e-9 800e-9} \
         -inp {{sin(0 25m 4meg)} {sin(0 25m 4.5meg)}} -inn {{sin(0 -25m 4meg)} {sin(0 -25m 4.5meg)}}]
-    lappend L ".save v(outp) v(outn)" ".control" "tran 0.5n $t1 0 0.5n uic"
+    # steps of at most 2 ns (about 110 a period of the upper tone) read the products as 0.5 ns
+    # steps did, in a quarter of the time
+    lappend L ".save v(outp) v(outn)" ".control" "tran 0.5n $t1 0 2n uic"
     lappend L "let vd = v(outp)-v(outn)" "wrdata im3.tran vd" "echo bench-done" ".endc"
     bench::run im3 $L
     lassign [meas::read_table [file join [bench::dir] im3.tran]] t v
