@@ -22,7 +22,8 @@ bench::main {
         incr k
     }
     lappend L ".save [join $saves] v(ready) v(vcm) v(xdut.vtune) i(vdd) v(bias_en) v(cm_hold)"
-    lappend L ".control" "tran 1n $tend 0 1n uic" {*}$lets "let idd = -i(vdd)"
+    # steps of at most 2 ns: the settling figures read as with 1 ns steps, in about half the time
+    lappend L ".control" "tran 1n $tend 0 2n uic" {*}$lets "let idd = -i(vdd)"
     lappend L "wrdata wakeup.tran cm0 cm1 cm2 cm3 v(ready) v(xdut.vtune) v(vcm) idd v(bias_en) v(cm_hold)" "echo bench-done" ".endc"
     bench::run wakeup $L
     lassign [meas::read_table [file join [bench::dir] wakeup.tran]] t cm0 - cm1 - cm2 - cm - rdy - vt - vcm - idd
