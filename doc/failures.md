@@ -188,3 +188,53 @@ are in `doc/design_review.rst`.
     without its CMFB latches at the typical code, so the search stopped there as if the bias had
     not started, cmstep stepped the latched filter, and cm_shift read 8.55 mV/uA: the fault was
     no longer caught (scratch sign-off run). Fix: the operating-point check is back.
+48. **Biquad 1's node A overshot 20.77 % after a CM step at ss_cold** (cmstep, extracted cells,
+    CI of the previous landing). Three cells' CMFB act on a node with about 2 pF of CM
+    capacitance, so its CM loop crossed unity at 26 MHz, close to the D pole (about 40 MHz with
+    the extracted wiring on D); a current step into such a loop overshoots even at 62 deg of
+    phase margin, because the D pole appears as a zero of the node's CM impedance. Fix: g2 and g3
+    each sense one side of node A (four CMFB pairs on A instead of six), and part of every node's
+    MIM goes from each side to VSS at the same differential value (A1: 843 fF a side). cmstep,
+    extracted: 5.64 / 7.15 / 4.41 % at tt / ss_cold / ff_hot; cmloop at ss_cold: A1 crosses at
+    16.6 MHz with 80 deg.
+49. **The node pairs' CM under mismatch reached 18 mV at 3 sigma** (output pair, -4.3 +- 4.5 mV;
+    scratch operating points with mismatch, 12 fixed seeds, tt, schematic cells), against +-10 mV.
+    The CMFB pairs at W = 3 gave the B nodes' loops too little gain against the cells' current
+    errors. Attempt 1, kept: W = 8 (1.5 times the loop gain; cm_shift 7.2 to 4.5 mV/uA at
+    ss_cold): 3 sigma bounds -10.6 to 7.8 mV (b1) and -11.4 to 9.2 mV (a2) over 14 samples.
+    Attempt 2: tails at twice the current with g1's pairs held at balance, so that node A's loop
+    keeps its crossing: b1 improved (sigma 3.1 to 2.3 mV on the same seeds) but a2 worsened
+    (3.4 to 4.5 mV) and A's CM sat 8.7 mV low at ss_cold. Attempt 3: pairs at W = 16, L = 4
+    (half the pairs' offset): the spread did not move, so the pairs' own offset is not the
+    dominant term. The row is judged by mc on the extracted cells.
+50. **MNY left saturation at ss_cold** (VBP 0.122 V against Vdsat 0.102 V at the trimmed code,
+    0.103 V against 0.106 V at code 29), because the PMOS degeneration took 0.19 V of the supply.
+    The sinks then carried half their typical current and the D pole slowed. Fix: every PMOS
+    degeneration at 0.6 of its length (sources 1.0 kohm a half): VBP 0.190 V at the trimmed code
+    and 0.158 V at code 29 (Vds 1.90 and 1.49 Vdsat; scratch operating points, schematic). The
+    4:1 mirror still reads 3.79 at code 29 (5 % low), from MNY's channel-length modulation at
+    0.16 V against MNX's 0.7 V.
+51. **The CMFB-removed fault could not be extracted** once the pairs sensed through SENP and SENN:
+    the patch took MA1 and MB1 out of the layout, the only shapes on those ports, and every row
+    failed as not measured. Fix: the fault leaves out MA2 and MB2 (the pairs' D side) instead,
+    which removes the same feedback. With it the node pairs sit 320 to 430 mV below VCM at
+    ff_hot, and cmstep prints no cm_shift figure.
+52. **CI cost 186 CPU-minutes** (R27), most of it in transients bound by their maximum step and in
+    the trim search that every bench repeats. Cuts, each run old and new on the same circuits
+    (extracted cells) with every figure moving by less than its resolution:
+    - trim session: one operating point per code (keepopinfo); the AC files of codes 16, 17, 21
+      and 22 are byte-equal to the old search at tt and ss_cold;
+    - function: window of one 1 MHz cycle from 2 us, transient to 3 us: gain_1mhz_db
+      0.0949688 to 0.0949687 (tt), 0.0795969 to 0.0795971 (ss_cold), unchanged at ff_hot;
+      rej_40mhz_db unchanged at the three corners;
+    - im3: window from 1 us after CM_HOLD falls, transient to 3.8 us, then a 2 ns maximum step:
+      im3_dbc -66.9320 to -66.9346 dBc (tt), -64.5274 to -64.5292 dBc (ss_cold); CPU at tt
+      1161 to 334 s;
+    - wakeup: transient to 2.5 us after en, then a 2 ns maximum step: t_wake_us 1.47611 at
+      ss_cold either way, cm_err_at_ready_mv 0.00633 to 0.00633 mV (ss_cold), ready and power
+      figures within 2e-6 at tt, ss_cold and ff_hot; CPU at tt 615 to 368 s;
+    - mc: the AC after the transient on KLU (33 s instead of 72 s a sample), fc_mhz equal to six
+      digits over two samples at tt;
+    - trim: the +-20 mV input-CM runs sweep 1 kHz only, gain_dc_db equal to twelve digits.
+    The timings were taken on a loaded machine (load 6.5 to 7 on 8 cores); the CI log of this
+    landing gives the real figure.
