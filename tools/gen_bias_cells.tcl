@@ -49,11 +49,11 @@ proc sch::note {x y text} {
   lappend lines "T {$text} $x $y 0 0 0.2 0.2 {}"
 }
 
-# kind n or p; drain gate source bulk; W is the total width over nf fingers
-proc sch::mos {kind name drain gate source bulk w l nf why} {
+# kind n or p; drain gate source bulk; W is the total width over nf fingers, repeated mult times
+proc sch::mos {kind name drain gate source bulk w l nf why {mult 1}} {
   variable lines
   lassign [place] x y
-  lappend lines "C {sky130_fd_pr/${kind}fet_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=1 model=${kind}fet_01v8 spiceprefix=X}"
+  lappend lines "C {sky130_fd_pr/${kind}fet_01v8.sym} $x $y 0 0 {name=$name W=$w L=$l nf=$nf mult=$mult model=${kind}fet_01v8 spiceprefix=X}"
   if {$kind eq "n"} {
     label [expr {$x + 20}] [expr {$y - 30}] $drain 1
     label [expr {$x + 20}] [expr {$y + 30}] $source 1
@@ -140,23 +140,24 @@ sch::write [file join $folder bias_ref.sch] \
 # ==================================================================================================
 # bias_dist
 # ==================================================================================================
-# NMOS units of W/L = 1/2 over equal resistors copy IREF into two PMOS diode lines: PB for the
+# NMOS units of W/L = 1 over equal resistors copy IREF into two PMOS diode lines: PB for the
 # eight cell currents and PT for ITUNE. The resistors let the NMOS gate line shrink from 864 to
-# 384 um2; at 864 um2 it took 0.3 us to charge at ss_cold.
+# 192 um2; at 864 um2 it took 0.3 us to charge at ss_cold.
 #
 # Each line has a start boost: a small sensor PMOS on the line races an NMOS sink of 0.65 times
 # the sensor's share of IREF, and while the sensor loses, the boost NMOS pulls the line down. The
 # boost ends itself at about 65 % of the line current and is held off while EN is low. At 85 %
 # the sensor node sat near its threshold and the boost stayed half on for 0.5 us. The ITUNE
-# mirror has no degeneration, because its source must work with 0.15 V across it.
+# mirror has no degeneration, because its source must work with 0.11 V across it.
 set dist_n_w    4
-set dist_n_l    8
+set dist_n_l    4
 set dist_rn_l   100
 set dist_b_w    40
 set dist_b_l    4
-set dist_t_w    128
-set dist_t_l    8
-set dist_t_nf   8
+set dist_t_w    512
+set dist_t_l    4
+set dist_t_nf   32
+set dist_t_mult 2
 set vcm_top_l   45
 set vcm_bot_l   64
 set vcm_d_w     80
@@ -170,7 +171,7 @@ foreach {kind net} {opin ITUNE opin VCM} { sch::port $kind $net }
 sch::mos p MI1 ENB EN VDD VDD 1 0.15 1 "ENB inverter"
 sch::mos n MI2 ENB EN VSS VSS 0.5 0.15 1 "ENB inverter"
 sch::mos n MNI IREF IREF SNI VSS [expr {4 * $dist_n_w}] $dist_n_l 4 \
-  "input diode, 4 units of W/L = 1/2 (128 um2) over RNI: pin at 0.83 to 0.99 V"
+  "input diode, 4 units of W/L = 1 (64 um2) over RNI: W/L = 1 keeps Vdsat of MNB and MNT near 0.2 V at ff_hot"
 sch::mos n MNB PB IREF SNB VSS [expr {4 * $dist_n_w}] $dist_n_l 4 "copy into PB, 4 units as MNI"
 sch::mos n MNT PT IREF SNT VSS [expr {4 * $dist_n_w}] $dist_n_l 4 "copy into PT, 4 units as MNI"
 sch::mos p MPB PB PB VDD VDD $dist_b_w $dist_b_l 1 "cell line diode, W/L = 10, 160 um2: W/L for MNB's Vds at ff_hot 1.7 V"
@@ -178,9 +179,9 @@ for {set i 1} {$i <= 8} {incr i} {
   sch::mos p MB$i IB$i PB VDD VDD $dist_b_w $dist_b_l 1 "IB$i source, 1:1 with MPB, pin at 0.6 to 0.8 V"
 }
 sch::mos p MPT PT PT VDD VDD $dist_t_w $dist_t_l $dist_t_nf \
-  "ITUNE diode, W/L = 16, 1024 um2: ITUNE sigma about 0.37 %; larger slows ITUNE at ss_cold"
+  "ITUNE diode, W/L = 256 in 64 fingers of 16/4, 4096 um2: weak inversion, Vdsat 0.07 V at ff_hot" $dist_t_mult
 sch::mos p MTU ITUNE PT VDD VDD $dist_t_w $dist_t_l $dist_t_nf \
-  "ITUNE source, 1:1 with MPT; keeps its current down to 0.15 V across it (top code at ss_cold)"
+  "ITUNE source, 1:1 with MPT: at ff_hot 1.7 V code 29 only 0.11 V is left across it; L = 4 for its Early voltage" $dist_t_mult
 
 # start boost of PB
 sch::mos p MSB SB PB VDD VDD [expr {$dist_b_w / 4.0}] $dist_b_l 1 "PB sensor, 1/4 of MPB"
@@ -193,7 +194,7 @@ sch::mos n MGB4 KB ENB VSS VSS 0.5 0.15 1 "NOR pull-down"
 sch::mos n MBB PB KB VSS VSS 1 0.5 1 "PB boost while KB is high"
 
 # start boost of PT
-sch::mos p MST ST PT VDD VDD [expr {$dist_t_w / 8.0}] $dist_t_l 1 "PT sensor, 1/8 of MPT"
+sch::mos p MST ST PT VDD VDD [expr {$dist_t_w * $dist_t_mult / 8}] $dist_t_l [expr {$dist_t_nf * $dist_t_mult / 8}] "PT sensor, 1/8 of MPT"
 sch::mos n MKT ST IREF SKT VSS [expr {0.325 * $dist_n_w}] $dist_n_l 1 "PT sink: 0.65/8 of the line current"
 sch::mos n MRT ST ENB VSS VSS 0.42 0.15 1 "holds ST low in power-down"
 sch::mos p MGT1 GT1 ENB VDD VDD 1 0.15 1 "NOR of ST and ENB, series pull-up"

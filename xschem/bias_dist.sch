@@ -32,19 +32,19 @@ C {lab_pin.sym} 620 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MI2: ENB inverter} 520 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNI W=16 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNI W=16 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1020 30 0 1 {name=l10 sig_type=std_logic lab=SNI}
 C {lab_pin.sym} 980 0 0 0 {name=l11 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MNI: input diode, 4 units of W/L = 1/2 (128 um2) over RNI: pin at 0.83 to 0.99 V} 920 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNB W=16 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNI: input diode, 4 units of W/L = 1 (64 um2) over RNI: W/L = 1 keeps Vdsat of MNB and MNT near 0.2 V at ff_hot} 920 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNB W=16 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l13 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1420 30 0 1 {name=l14 sig_type=std_logic lab=SNB}
 C {lab_pin.sym} 1380 0 0 0 {name=l15 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1420 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {MNB: copy into PB, 4 units as MNI} 1320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNT W=16 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNT W=16 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l17 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1820 30 0 1 {name=l18 sig_type=std_logic lab=SNT}
 C {lab_pin.sym} 1780 0 0 0 {name=l19 sig_type=std_logic lab=IREF}
@@ -104,25 +104,25 @@ C {lab_pin.sym} 620 430 0 1 {name=l54 sig_type=std_logic lab=IB8}
 C {lab_pin.sym} 580 400 0 0 {name=l55 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 620 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {MB8: IB8 source, 1:1 with MPB, pin at 0.6 to 0.8 V} 520 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPT W=128 L=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPT W=512 L=4 nf=32 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 430 0 1 {name=l58 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1020 400 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {MPT: ITUNE diode, W/L = 16, 1024 um2: ITUNE sigma about 0.37 %; larger slows ITUNE at ss_cold} 920 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MTU W=128 L=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPT: ITUNE diode, W/L = 256 in 64 fingers of 16/4, 4096 um2: weak inversion, Vdsat 0.07 V at ff_hot} 920 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MTU W=512 L=4 nf=32 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 430 0 1 {name=l62 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 1380 400 0 0 {name=l63 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1420 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {MTU: ITUNE source, 1:1 with MPT; keeps its current down to 0.15 V across it (top code at ss_cold)} 1320 450 0 0 0.2 0.2 {}
+T {MTU: ITUNE source, 1:1 with MPT: at ff_hot 1.7 V code 29 only 0.11 V is left across it; L = 4 for its Early voltage} 1320 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MSB W=10.0 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 430 0 1 {name=l66 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1780 400 0 0 {name=l67 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1820 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {MSB: PB sensor, 1/4 of MPB} 1720 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MKB W=2.6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MKB W=2.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l69 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 2220 430 0 1 {name=l70 sig_type=std_logic lab=SKB}
 C {lab_pin.sym} 2180 400 0 0 {name=l71 sig_type=std_logic lab=IREF}
@@ -164,13 +164,13 @@ C {lab_pin.sym} 2220 630 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 600 0 0 {name=l95 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 2220 600 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {MBB: PB boost while KB is high} 2120 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MST W=16.0 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MST W=128 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 830 0 1 {name=l98 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 180 800 0 0 {name=l99 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 220 800 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {MST: PT sensor, 1/8 of MPT} 120 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MKT W=1.3 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MKT W=1.3 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l101 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 620 830 0 1 {name=l102 sig_type=std_logic lab=SKT}
 C {lab_pin.sym} 580 800 0 0 {name=l103 sig_type=std_logic lab=IREF}
