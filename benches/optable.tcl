@@ -7,13 +7,14 @@ source [file join [pwd] tcl trim.tcl]
 namespace eval ::optable {
     variable cells {gm_cell gm_cell_in bias_dist tune_dac}
 
-    # Detectors of the start-up and slew boosts are left out: their output node rests near a rail
-    # by design, so a mirror device that loads it is out of saturation whenever the boost is idle.
+    # Detectors of the start-up, kick and slew boosts are left out: their output node rests near a
+    # rail by design, so a mirror device that loads it is out of saturation whenever the boost is
+    # idle.
     variable detectors {
         gm_cell    {XMPS XMNS}
         gm_cell_in {XMPS XMNS}
         bias_dist  {XMSB XMKB XMST XMKT}
-        tune_dac   {XMPKL}
+        tune_dac   {XMPKL XMKS}
     }
 
     variable pairs {

@@ -70,25 +70,34 @@ set base_pieces 4
 # ==================================================================================================
 # VTUNE driver
 # ==================================================================================================
-# Bias current from VDD through RBIAS into the diode MBND, about 5 uA at tt. It is taken from
-# VDD, not VCM, so the driver is biased within about 50 ns of EN and already follows the tap
-# while ITUNE ramps up. The NMOS bias line is short (L = 1) for the same reason.
-set rbias        220e3
+# Bias current from VDD through RBIAS into the diode MBND, about 9 uA at tt. It is taken from
+# VDD, not VCM, so the driver is biased soon after EN and already follows the tap while ITUNE
+# ramps up. Every mirror on VBN and VBP is built of one finger size, because the kit's narrow
+# and short bins (W = 0.5 to 3, L = 1) put copies of one diode up to 46 % off their drawn ratio.
+# NMOS fingers are 4/6: at 4/4 the copy at VTUNE (1.2 V) ran 3 % high at ss_cold. PMOS fingers
+# are 8/2: 1.5 % low with 0.35 V across the copy, where 2/4 was 8 % low. The 26 fingers on VBN
+# and the 10 on VBP are charged fast enough only with 9 uA in MBND, 4.4 uA in MBP and the VBN
+# kick: with 5 and 2.2 uA, VBP took 0.8 us to come down at ss_cold, MPKL left K low meanwhile,
+# the slew boost stayed on, and VTUNE ran to VDD.
+set rbias        110e3
 set rbias_pieces 8
-set bias_n_w     1
-set bias_n_l     1
-set bias_p_w     4
-set bias_l       4
-set tail_mult    1.5
+set bias_n_w     4
+set bias_n_l     6
+set bias_p_w     8
+set bias_l       2
+set tail_fingers 3
 set pair_w       24
 set pair_l       2
 set pair_nf      3
-set casc_w       4
+set casc_w       16
 set casc_l       0.5
+set casc_nf      1
+set vcp_w        2
+set vcp_l        2
 set out_p_w      60
 set out_p_l      0.5
 set out_p_nf     6
-set out_n_mult   6
+set out_n_fingers 12
 set cc_side      27
 set rz           10000
 set boost_w      4
@@ -119,20 +128,27 @@ set why(SENSE) "MSN/MSP0..31 sense gates, NMOS W=$sense_n_w, PMOS W=$sense_p_w L
 they carry no current, so they are small to keep S light"
 set why(DEC) "decoder: NOR2 and NOR3 predecode, NAND3 with EN per tap, so EN low opens every switch.\
 L=$logic_l because minimum-length gates leak at ff_hot (static code, speed does not matter)"
-set why(BIAS) "bias: RBIAS [expr {$rbias / 1e3}] kohm from VDD (switched by MBEN) into the diode MBND, 4.4 uA at tt,\
-taken from VDD so that the driver is biased within 50 ns of EN; MBNP and MBNC feed MBP and MBC\
-with half of it. MBC, W/L a quarter of MBP's, sets the cascode gate VCP about two overdrives below VBP"
+set why(BIAS) "bias: RBIAS [expr {$rbias / 1e3}] kohm from VDD (switched by MBEN) into the diode MBND, about 9 uA at tt,\
+taken from VDD so that the driver is biased soon after EN; MBND is four fingers of ${bias_n_w}/$bias_n_l, and MBNP and\
+MBNC, two fingers each, feed MBP (two fingers of ${bias_p_w}/$bias_l) and MBC with half of it. MBC, W=$vcp_w L=$vcp_l, sets\
+the cascode gate VCP: its Vsg less that of MPCA is what MPA and MPB keep across them, and VDD less its Vsg\
+is what MBNC keeps. Its 4.4 uA keeps the pole of VCP, on the gates of MPCA and MPCB, well above the loop's crossing"
+set why(KICK) "VBN kick: the 26 fingers on VBN take 0.2 us to charge from RBIAS alone, and until VBN and VBP are up the\
+slew boost misfires and VTUNE runs to VDD. While VBN is low, MKW (W=0.42 L=4, gate ENB) holds KS high and the\
+follower MKK (W=2 L=0.5) charges VBN from VDD; MKS, two fingers on VBN, takes KS down as VBN nears its\
+final value and ends the kick. MKR holds KS low in power-down"
 set why(PAIR) "MNA/MNB input pair W=$pair_w L=$pair_l nf=$pair_nf (48 um2 each, offset against wake-up: 60 um2 gave 1.23 mV of offset sigma but 0.29 us of settling\
-at ss_cold, through the tap node's capacitance), MNT tail $tail_mult x MBND.\
+at ss_cold, through the tap node's capacitance), MNT tail $tail_fingers fingers, 0.75 x MBND.\
 NMOS because VTUNE spans 1.0 to 1.8 V over corners. MNB's gate is the sensed tap, MNA's is VTUNE"
-set why(FOLD) "MPA/MPB sources W=[expr {2 * $bias_p_w}] L=$bias_l (4x MBP, twice the bias current, long for offset), MPCA/MPCB folding\
-cascodes W=$casc_w L=$casc_l, MNC/MND mirror W=4 L=$bias_l. The fold lets D sit at\
+set why(FOLD) "MPA/MPB sources, 4 fingers of MBP's (twice the bias current, 64 um2 each for offset), MPCA/MPCB folding\
+cascodes W=$casc_w L=$casc_l with the n-well on their sources: near weak inversion and without body effect,\
+their Vsg stays 0.25 V under MBC's at ss_cold; wider loaded VCP and cost 5 deg of phase margin. MNC/MND mirror W=4 L=4. The fold lets D sit at\
 VDD - Vsg(MPO), which a drain of the pair at VTUNE - Vt cannot reach at ss_cold"
 set why(OUT) "MPO output PMOS W=$out_p_w L=$out_p_l nf=$out_p_nf: common source, so VTUNE follows its tap up to 1.62 V\
-at ff_hot and 1.7 V; MNO sink W=[expr {$out_n_mult * $bias_n_w}] L=$bias_n_l ($out_n_mult x MBND, 32 uA at tt) sets gm(MPO),\
+at ff_hot and 1.7 V; MNO sink, $out_n_fingers fingers (3 x MBND, about 27 uA), sets gm(MPO),\
 and with it the output pole on the 6 pF of degeneration gates"
-set why(BOOST) "slew boost: MCA (W=1, gate on the tap) against MCB (W=2, gate on VTUNE) on MCT's 2.5 uA, with MPKL's\
-1.2 uA as MCA's load, so K falls only while the tap is more than about 30 mV above VTUNE (wake-up).\
+set why(BOOST) "slew boost: MCA (W=1, gate on the tap) against MCB (W=2, gate on VTUNE) on MCT's 2.2 uA, with MPKL's\
+1.1 uA as MCA's load, so K falls only while the tap is more than about 30 mV above VTUNE (wake-up).\
 MPK W=$boost_w L=$boost_l then drives tens of uA into the mirror diode C, and MND pulls D and the Miller\
 capacitor down. Small devices keep K fast; at balance K sits within 0.12 V of VDD, so the linear loop\
 never sees MPK"
@@ -311,34 +327,39 @@ text 6000 -3300 $why(SENSE)
 set x 8000
 pfet MBEN [expr {$x - 200}] -300 1 0.5 1 RBT ENB VDD VDD
 chain RBIAS [expr {$x - 1200}] -100 $rbias $rbias_pieces RBT VBN
-nfet MBND [expr {$x + 400}] 0 $bias_n_w $bias_n_l 1 VBN VBN VSS VSS
-pfet MBP [expr {$x + 200}] -300 [expr {$bias_p_w / 2.0}] $bias_l 1 VBP VBP VDD VDD
-nfet MBNP [expr {$x + 200}] 0 [expr {$bias_n_w / 2.0}] $bias_n_l 1 VBP VBN VSS VSS
-pfet MBC [expr {$x + 600}] -300 [expr {$bias_p_w / 8.0}] $bias_l 1 VCP VCP VDD VDD
-nfet MBNC [expr {$x + 600}] 0 [expr {$bias_n_w / 2.0}] $bias_n_l 1 VCP VBN VSS VSS
+nfet MBND [expr {$x + 400}] 0 [expr {4 * $bias_n_w}] $bias_n_l 4 VBN VBN VSS VSS
+pfet MBP [expr {$x + 200}] -300 [expr {2 * $bias_p_w}] $bias_l 2 VBP VBP VDD VDD
+nfet MBNP [expr {$x + 200}] 0 [expr {2 * $bias_n_w}] $bias_n_l 2 VBP VBN VSS VSS
+pfet MBC [expr {$x + 600}] -300 $vcp_w $vcp_l 1 VCP VCP VDD VDD
+nfet MBNC [expr {$x + 600}] 0 [expr {2 * $bias_n_w}] $bias_n_l 2 VCP VBN VSS VSS
 text $x 400 $why(BIAS)
+nfet MKS $x 1000 [expr {2 * $bias_n_w}] $bias_n_l 2 KS VBN VSS VSS
+pfet MKW [expr {$x + 200}] 1000 0.42 4 1 KS ENB VDD VDD
+nfet MKK [expr {$x + 400}] 1000 2 0.5 1 VDD KS VBN VSS
+nfet MKR [expr {$x + 600}] 1000 0.5 0.5 1 KS ENB VSS VSS
+text $x 1100 $why(KICK)
 
 set x 9000
-nfet MNT $x 300 [expr {$tail_mult * $bias_n_w}] $bias_n_l 1 TAIL VBN VSS VSS
+nfet MNT $x 300 [expr {$tail_fingers * $bias_n_w}] $bias_n_l $tail_fingers TAIL VBN VSS VSS
 nfet MNA $x 0 $pair_w $pair_l $pair_nf A VTUNE TAIL VSS
 nfet MNB [expr {$x + 400}] 0 $pair_w $pair_l $pair_nf B S TAIL VSS
 text $x 500 $why(PAIR)
-pfet MPA $x -600 [expr {2 * $bias_p_w}] $bias_l 1 A VBP VDD VDD
-pfet MPB [expr {$x + 400}] -600 [expr {2 * $bias_p_w}] $bias_l 1 B VBP VDD VDD
-pfet MPCA [expr {$x + 800}] -600 $casc_w $casc_l 1 C VCP A VDD
-pfet MPCB [expr {$x + 1200}] -600 $casc_w $casc_l 1 D VCP B VDD
-nfet MNC [expr {$x + 800}] -300 4 $bias_l 1 C C VSS VSS
-nfet MND [expr {$x + 1200}] -300 4 $bias_l 1 D C VSS VSS
+pfet MPA $x -600 [expr {4 * $bias_p_w}] $bias_l 4 A VBP VDD VDD
+pfet MPB [expr {$x + 400}] -600 [expr {4 * $bias_p_w}] $bias_l 4 B VBP VDD VDD
+pfet MPCA [expr {$x + 800}] -600 $casc_w $casc_l $casc_nf C VCP A A
+pfet MPCB [expr {$x + 1200}] -600 $casc_w $casc_l $casc_nf D VCP B B
+nfet MNC [expr {$x + 800}] -300 4 4 1 C C VSS VSS
+nfet MND [expr {$x + 1200}] -300 4 4 1 D C VSS VSS
 text $x -800 $why(FOLD)
 
 set x 11000
 pfet MPO $x -300 $out_p_w $out_p_l $out_p_nf VTUNE D VDD VDD
-nfet MNO $x 0 [expr {$out_n_mult * $bias_n_w}] $bias_n_l 1 VTUNE VBN VSS VSS
+nfet MNO $x 0 [expr {$out_n_fingers * $bias_n_w}] $bias_n_l $out_n_fingers VTUNE VBN VSS VSS
 text $x 200 $why(OUT)
-nfet MCT [expr {$x + 200}] 900 [expr {$bias_n_w / 2.0}] $bias_n_l 1 KT VBN VSS VSS
-nfet MCA [expr {$x + 200}] 600 1 $bias_n_l 1 K S KT VSS
-nfet MCB [expr {$x + 400}] 600 2 $bias_n_l 1 VDD VTUNE KT VSS
-pfet MPKL [expr {$x + 200}] 300 [expr {$bias_p_w / 4.0}] $bias_l 1 K VBP VDD VDD
+nfet MCT [expr {$x + 200}] 900 $bias_n_w $bias_n_l 1 KT VBN VSS VSS
+nfet MCA [expr {$x + 200}] 600 1 1 1 K S KT VSS
+nfet MCB [expr {$x + 400}] 600 2 1 1 VDD VTUNE KT VSS
+pfet MPKL [expr {$x + 200}] 300 [expr {$bias_p_w / 2.0}] $bias_l 1 K VBP VDD VDD
 pfet MPK [expr {$x + 400}] 300 $boost_w $boost_l 1 C K VDD VDD
 text [expr {$x + 200}] 450 $why(BOOST)
 cap CC [expr {$x + 400}] -300 $cc_side D CZ
