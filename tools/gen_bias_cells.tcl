@@ -142,13 +142,14 @@ sch::write [file join $folder bias_ref.sch] \
 # ==================================================================================================
 # NMOS units of W/L = 1 over equal resistors copy IREF into two PMOS diode lines: PB for the
 # eight cell currents and PT for ITUNE. The resistors let the NMOS gate line shrink from 864 to
-# 192 um2; at 864 um2 it took 0.3 us to charge at ss_cold.
+# about 200 um2; at 864 um2 it took 0.3 us to charge at ss_cold.
 #
 # Each line has a start boost: a small sensor PMOS on the line races an NMOS sink of 0.65 times
 # the sensor's share of IREF, and while the sensor loses, the boost NMOS pulls the line down. The
 # boost ends itself at about 65 % of the line current and is held off while EN is low. At 85 %
 # the sensor node sat near its threshold and the boost stayed half on for 0.5 us. The ITUNE
-# mirror has no degeneration, because its source must work with 0.11 V across it.
+# mirror has no degeneration and runs in weak inversion, because its source must work with
+# 0.1 V across it at the top codes.
 set dist_n_w    4
 set dist_n_l    4
 set dist_rn_l   100
@@ -181,7 +182,7 @@ for {set i 1} {$i <= 8} {incr i} {
 sch::mos p MPT PT PT VDD VDD $dist_t_w $dist_t_l $dist_t_nf \
   "ITUNE diode, W/L = 256 in 64 fingers of 16/4, 4096 um2: weak inversion, Vdsat 0.07 V at ff_hot" $dist_t_mult
 sch::mos p MTU ITUNE PT VDD VDD $dist_t_w $dist_t_l $dist_t_nf \
-  "ITUNE source, 1:1 with MPT: at ff_hot 1.7 V code 29 only 0.11 V is left across it; L = 4 for its Early voltage" $dist_t_mult
+  "ITUNE source, 1:1 with MPT, L = 4 for its Early voltage: 0.36 V across it at ss_cold 1.7 V, code 29, but only 0.06 V at ff_hot 1.7 V, where the tap of code 29 sits near VDD" $dist_t_mult
 
 # start boost of PB
 sch::mos p MSB SB PB VDD VDD [expr {$dist_b_w / 4.0}] $dist_b_l 1 "PB sensor, 1/4 of MPB"

@@ -115,7 +115,7 @@ C {lab_pin.sym} 1420 370 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 430 0 1 {name=l62 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 1380 400 0 0 {name=l63 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1420 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {MTU: ITUNE source, 1:1 with MPT: at ff_hot 1.7 V code 29 only 0.11 V is left across it; L = 4 for its Early voltage} 1320 450 0 0 0.2 0.2 {}
+T {MTU: ITUNE source, 1:1 with MPT, L = 4 for its Early voltage: 0.36 V across it at ss_cold 1.7 V, code 29, but only 0.06 V at ff_hot 1.7 V, where the tap of code 29 sits near VDD} 1320 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MSB W=10.0 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 430 0 1 {name=l66 sig_type=std_logic lab=SB}
