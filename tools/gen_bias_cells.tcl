@@ -156,9 +156,9 @@ set dist_rn_l   100
 set dist_b_w    40
 set dist_b_l    4
 set dist_t_w    512
-set dist_t_l    4
+set dist_t_l    2
 set dist_t_nf   32
-set dist_t_mult 2
+set dist_t_mult 1
 set vcm_top_l   45
 set vcm_bot_l   64
 set vcm_d_w     80
@@ -180,9 +180,9 @@ for {set i 1} {$i <= 8} {incr i} {
   sch::mos p MB$i IB$i PB VDD VDD $dist_b_w $dist_b_l 1 "IB$i source, 1:1 with MPB, pin at 0.6 to 0.8 V"
 }
 sch::mos p MPT PT PT VDD VDD $dist_t_w $dist_t_l $dist_t_nf \
-  "ITUNE diode, W/L = 256 in 64 fingers of 16/4, 4096 um2: weak inversion, Vdsat 0.07 V at ff_hot" $dist_t_mult
+  "ITUNE diode, W/L = 256 in 32 fingers of 16/2: weak inversion, Vdsat 0.07 V at ff_hot; at L = 4 (4096 um2) ITUNE took 1.2 us to settle at ss_cold" $dist_t_mult
 sch::mos p MTU ITUNE PT VDD VDD $dist_t_w $dist_t_l $dist_t_nf \
-  "ITUNE source, 1:1 with MPT, L = 4 for its Early voltage: 0.36 V across it at ss_cold 1.7 V, code 29, but only 0.06 V at ff_hot 1.7 V, where the tap of code 29 sits near VDD" $dist_t_mult
+  "ITUNE source, 1:1 with MPT: 0.36 V across it at ss_cold 1.7 V, code 29, but only 0.06 V at ff_hot 1.7 V, where the tap of code 29 sits near VDD" $dist_t_mult
 
 # start boost of PB
 sch::mos p MSB SB PB VDD VDD [expr {$dist_b_w / 4.0}] $dist_b_l 1 "PB sensor, 1/4 of MPB"

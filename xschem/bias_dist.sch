@@ -104,18 +104,18 @@ C {lab_pin.sym} 620 430 0 1 {name=l54 sig_type=std_logic lab=IB8}
 C {lab_pin.sym} 580 400 0 0 {name=l55 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 620 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {MB8: IB8 source, 1:1 with MPB, pin at 0.6 to 0.8 V} 520 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPT W=512 L=4 nf=32 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPT W=512 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 430 0 1 {name=l58 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 980 400 0 0 {name=l59 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1020 400 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {MPT: ITUNE diode, W/L = 256 in 64 fingers of 16/4, 4096 um2: weak inversion, Vdsat 0.07 V at ff_hot} 920 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MTU W=512 L=4 nf=32 mult=2 model=pfet_01v8 spiceprefix=X}
+T {MPT: ITUNE diode, W/L = 256 in 32 fingers of 16/2: weak inversion, Vdsat 0.07 V at ff_hot; at L = 4 (4096 um2) ITUNE took 1.2 us to settle at ss_cold} 920 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MTU W=512 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 430 0 1 {name=l62 sig_type=std_logic lab=ITUNE}
 C {lab_pin.sym} 1380 400 0 0 {name=l63 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1420 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {MTU: ITUNE source, 1:1 with MPT, L = 4 for its Early voltage: 0.36 V across it at ss_cold 1.7 V, code 29, but only 0.06 V at ff_hot 1.7 V, where the tap of code 29 sits near VDD} 1320 450 0 0 0.2 0.2 {}
+T {MTU: ITUNE source, 1:1 with MPT: 0.36 V across it at ss_cold 1.7 V, code 29, but only 0.06 V at ff_hot 1.7 V, where the tap of code 29 sits near VDD} 1320 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MSB W=10.0 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 430 0 1 {name=l66 sig_type=std_logic lab=SB}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 2220 630 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 600 0 0 {name=l95 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 2220 600 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {MBB: PB boost while KB is high} 2120 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MST W=128 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MST W=64 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 830 0 1 {name=l98 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 180 800 0 0 {name=l99 sig_type=std_logic lab=PT}
