@@ -1,8 +1,9 @@
 Design review
 =============
 
-Mentune's plan was reviewed three times: the plan itself (R1 to R9), the landed first cut (R10 to
-R17) and the revised plan (R18 to R22). A second reading of the plan added two cases of its own
+Mentune's plan was reviewed five times: the plan itself (R1 to R9), the landed first cut (R10 to
+R17), the revised plan (R18 to R22), the released design (R23 to R30) and the work planned from
+it (R31 to R35); R28 and R29, the cell's layout, are not built yet and stand in signoff/pending. A second reading of the plan added two cases of its own
 (S1, S2). Each finding below was shown by a worked case or a run; the table gives its severity,
 the fix built into the design and the test or run that covers it, with that run's figure.
 
@@ -149,6 +150,61 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - medium
      - wakeup and function call the trim search first.
      - wakeup at codes 16 / 21 / 9; crossings at their own codes.
+   * - R23
+     - The output sources lose their bias at ss_cold: MNY at Vds 0.122 V against Vdsat 0.102 V, the sinks at half their current, the D pole slow.
+     - high
+     - Every PMOS degeneration at 0.6 of its length (a source half 1.0 kohm), so VBP sits at 0.190 V at the trimmed code and 0.158 V at code 29 (ss_cold, 1.7 V).
+     - MNY Vds/Vdsat 1.90 at the trimmed code and 1.49 at code 29 (was 1.31 and 0.97; operating points, schematic, ss_cold). Its 4:1 ratio reads 3.79 at code 29, 5 % low (pending, source_bias_mirror_ratio). optable rows: see R24.
+   * - R24
+     - optable asked for a removed device and printed nothing a row reads.
+     - medium
+     - optable takes its device list from the schematic netlists and finds each device in the extracted cells; rows source_headroom and swing_cm at ss_cold and ff_hot, 1.7 and 1.9 V.
+     - {R24}
+   * - R25
+     - cm_shift passed the CMFB-removed fault at two corners; cmstep folded the VTUNE step into the CM overshoot and never checked the CM before a step.
+     - medium
+     - cmstep prints no overshoot or shift unless every node pair is within VCM +-10 mV before its step; VTUNE has its own figure and row (vtune_stability); cm_shift at most 7 mV/uA, from the worst met corner (5.68 at ff_hot) with margin.
+     - Fault gm_cell_cmfb_removed (MA2 and MB2 left out): node pairs 320 to 430 mV below VCM at ff_hot, no cm_shift figure, so the row fails (cmstep on a patched copy; faults check of the CI run at every corner). {R25}
+   * - R26
+     - The CM_HOLD equaliser (nfet_01v8, W 1, L 0.15) never conducts near VCM.
+     - high
+     - Transmission gate of nfet_01v8_lvt (14/0.15) and pfet_01v8_lvt (56/0.35) with its own inverter; at most 339 ohm at every corner by hand check (R31).
+     - hold row (every pair released 100 mV apart with CM_HOLD high, largest difference after 20 ns): 127.7 mV with the old switch at tt; {R26}
+   * - R27
+     - CI cost 186 CPU-minutes, mostly transients and the repeated trim search.
+     - medium
+     - Transients cut to their windows with 2 ns steps where the figures allow, one operating point per trim code, KLU for the mismatch AC; each cut checked at tt and ss_cold, and at three corners for wakeup (doc/failures.md, 52).
+     - {R27}
+   * - R30
+     - The CM loops were never designed as loops: node A's step overshot 20.8 % at ss_cold, and under mismatch the node pairs reached +-14 mV at 3 sigma.
+     - high
+     - cmloop breaks each node pair's loop at its CMFB sense; CMFB pairs at W = 8; g2 and g3 sense one side of node A each; part of each node's MIM goes to VSS at the same differential value (doc/failures.md, 48 and 49).
+     - {R30}
+   * - R31
+     - A plain transmission gate of nfet_01v8 and pfet_01v8 stays off at VCM at ss_cold.
+     - high
+     - Low-Vt devices after a hand check of Vt with body effect (in the schematic's note).
+     - hold row at the three corners (R26).
+   * - R32
+     - Changed sources break the planted faults.
+     - medium
+     - The CMFB-removed fault rebuilt on the new generator and layout, leaving out MA2 and MB2, because a layout without MA1 and MB1 cannot be extracted (doc/failures.md, 51).
+     - Faults check of the CI run: {R32}
+   * - R33
+     - Headroom judged only at 1.9 V and at rest.
+     - medium
+     - optable at ss_cold and ff_hot, 1.7 and 1.9 V, at rest and at the +-125 mV output peaks.
+     - See R24.
+   * - R34
+     - A release before the crossings are rerun.
+     - medium
+     - make crossings rerun on the released circuits before a release.
+     - {R34}
+   * - R35
+     - Shorter benches checked at one corner can hide slow tails.
+     - medium
+     - Each cut checked at tt and ss_cold, wakeup and cmstep at three corners.
+     - doc/failures.md, 52: t_wake_us 1.47611 us at ss_cold before and after; cmstep at 2.9 us against 4.65 us: overshoot within 0.006 % and shift equal at tt, ss_cold and ff_hot.
 
 2. Crossings
 ------------
