@@ -47,7 +47,7 @@ bench::main {
     lappend L ".save [join $saves] v(xdut.vtune) v(vcm)"
 
     # from the operating point: the macro is settled before the first step
-    lappend L ".control" "tran 1n $::cmstep::t_end 0 1n"
+    lappend L ".control" "tran 1n $::cmstep::t_end 0 2n"
     set vecs {}
     foreach {name p n ts} $::cmstep::pairs {
         lappend L "let cm_$name = (v($p)+v($n))/2"
