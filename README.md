@@ -48,29 +48,35 @@ code 16. Noise is from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| cutoff (MHz) | 9.8 .. 10.2 | 10.033 | 10.047 | 10.083 | extracted | met |
-| cutoff mismatch, sigma/mean | <= 1.5 % | 0.56 % | | | extracted | met |
-| output offset, sigma (mV) | <= 8 | 4.08 | | | extracted | met |
-| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -67.3 | -64.7 | -68.7 | extracted | met (stretch met) |
-| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 245 | 203 | 287 | extracted | met |
+| cutoff (MHz) | 9.8 .. 10.2 | 10.074 | 9.911 | 10.070 | extracted | met |
+| cutoff mismatch, sigma/mean | <= 1.5 % | 0.78 % | | | extracted | met |
+| output offset, sigma (mV) | <= 8 | 4.55 | | | extracted | met |
+| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -65.8 | -63.2 | -67.1 | extracted | met (stretch met) |
+| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 248 | 213 | 291 | extracted | met |
 | wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | extracted, logic | met |
-| power (mW) | <= 12 at tt | 8.35 | | | extracted | met |
-| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.071 | extracted | met (stretch) |
-| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.08 | | | extracted, logic | met |
-| function: 40 MHz rejection (dB) | >= 40 | 47.7 | 47.6 | 47.5 | extracted, logic | met |
-| CM step overshoot (%) | <= 20 | 13.2 | 20.8 | 13.7 | extracted | open (three attempts) |
+| power (mW) | <= 12 at tt | 8.59 | | | extracted | met |
+| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.074 | extracted | met (stretch) |
+| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.11 | | | extracted, logic | met |
+| function: 40 MHz rejection (dB) | >= 40 | 48.3 | 48.6 | 48.4 | extracted, logic | met |
+| CM step overshoot, worst node pair (%) | <= 20 | 5.6 | 7.0 | 4.4 | extracted | met |
 | reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | schematic | met |
-| model cutoff against the transistors | <= 3 % | 0.57 % | 0.86 % | 0.58 % | model, extracted | met |
+| model cutoff against the transistors | <= 3 % | 0.54 % | 0.36 % | 0.64 % | model, extracted | met |
 | sequencer testbench failures, reset-test unknowns | 0, 0 | 0, 0 | | | logic | met |
 | sequencer setup and hold slack, slow and fast, 5 % derate (ns) | >= 0 | 4.39, 0.16 | | | logic (routed) | met |
 | sequencer routing violations | 0 | 0 | | | logic (routed) | met |
-| trim code (project row) | 2 .. 29 | 16 | 21 | 9 | extracted | met |
-| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.35 | +0.14 | extracted | met |
-| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.07 | 0.15 | 0.02 | extracted | met |
-| model Butterworth deviation (dB; project row) | <= 0.5 | 0.05 | 0.11 | 0.04 | model | met |
-| CM shift, worst node pair (mV/uA; project row) | <= 10 | 8.2 | 7.2 | 8.9 | extracted | met |
-| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.002 | 0.006 | 0.002 | extracted, logic | met |
-| VTUNE error at ready (mV; project row) | <= 1 | 0.004 | 0.015 | 0.004 | extracted, logic | met |
+| trim code (project row) | 2 .. 29 | 17 | 21 | 10 | extracted | met |
+| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.35 | +0.13 | extracted | met |
+| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.17 | 0.04 | 0.26 | extracted | met |
+| model Butterworth deviation (dB; project row) | <= 0.5 | 0.28 | 0.17 | 0.36 | model | met |
+| CM shift, worst node pair (mV/uA; project row) | <= 7 | 5.17 | 4.50 | 5.66 | extracted | met |
+| VTUNE overshoot after a tuning-current step (%; project row) | <= 20 | 3.5 | 0.003 | 10.0 | extracted | met |
+| CM loop phase margin, worst node pair (deg; project row) | >= 50 | 78.7 | 77.7 | 77.7 | extracted | met |
+| node-pair CM under mismatch, 3 sigma bounds (mV; project rows, a1 / b1 / a2 / out) | -10 .. 10 | -5.5..8.6 / -7.2..9.1 / -5.2..7.2 / -7.9..9.7 | | | extracted | met |
+| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.001 | 0.007 | 0.007 | extracted, logic | met |
+| VTUNE error at ready (mV; project row) | <= 1 | 0.002 | 0.008 | 0.001 | extracted, logic | met |
+| hold: node pairs released 100 mV apart, after 20 ns (mV; project row) | <= 1 | 0.0001 | 0.0002 | 0.0001 | extracted | met |
+| current-source headroom, min Vds/Vdsat (project row, 1.7 and 1.9 V) | >= 1.4 | | 1.39 (1.7 V), 2.70 (1.9 V) | 0.86 (1.7 V), 1.65 (1.9 V) | extracted | open (pending) |
+| node-pair CM at the trimmed code and code 29, at rest and at the output peaks (mV; project row) | <= 10 | | 3.8 (1.7 V), 4.2 (1.9 V) | 6.9 (1.7 V), 8.8 (1.9 V) | extracted | met |
 
 The drawn cell has its own configuration, `signoff/gm_cell.toml` (kind analog): Magic and KLayout
 DRC with zero errors, a netgen LVS match for gm_cell and gm_cell_in, and the cell's DC gain,
