@@ -7,8 +7,10 @@ it (R31 to R35); R28 and R29, the cell's layout, are not built yet and stand in 
 (S1, S2). Each finding below was shown by a worked case or a run; the table gives its severity,
 the fix built into the design and the test or run that covers it, with that run's figure.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/mentune.toml`` as run by
-``.ci/run`` on a clean clone on 2026-12-24 (the release commit of this step), with both transconductor cells extracted from their layout (``parasitics = "c"``) and
+Unless a row says otherwise, figures of R1 to R22 come from ``signoff run signoff/mentune.toml`` as run by
+``.ci/run`` on a clean clone on 2026-12-24 (the release commit of that step), and figures of R23
+to R35 from ``signoff run signoff/mentune.toml`` on the circuits of this landing (2026-12-25),
+with both transconductor cells extracted from their layout (``parasitics = "c"``) and
 every other block simulated from its schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
 R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each at that corner's own trim code.
 Crossing figures come from ``make crossings`` (section 2) and the per-block mismatch split from
@@ -159,17 +161,17 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - optable asked for a removed device and printed nothing a row reads.
      - medium
      - optable takes its device list from the schematic netlists and finds each device in the extracted cells; rows source_headroom and swing_cm at ss_cold and ff_hot, 1.7 and 1.9 V.
-     - {R24}
+     - source_headroom row: 1.39 (ss_cold) and 0.86 (ff_hot) at 1.7 V, 2.70 and 1.65 at 1.9 V, missed at 1.7 V and pending (MNY of gm_cell_in; bias_dist MTU at code 29). swing_cm row: 3.8 / 4.2 mV at ss_cold and 6.9 / 8.8 mV at ff_hot (1.7 / 1.9 V), met.
    * - R25
      - cm_shift passed the CMFB-removed fault at two corners; cmstep folded the VTUNE step into the CM overshoot and never checked the CM before a step.
      - medium
      - cmstep prints no overshoot or shift unless every node pair is within VCM +-10 mV before its step; VTUNE has its own figure and row (vtune_stability); cm_shift at most 7 mV/uA, from the worst met corner (5.68 at ff_hot) with margin.
-     - Fault gm_cell_cmfb_removed (MA2 and MB2 left out): node pairs 320 to 430 mV below VCM at ff_hot, no cm_shift figure, so the row fails (cmstep on a patched copy; faults check of the CI run at every corner). {R25}
+     - Fault gm_cell_cmfb_removed (MA2 and MB2 left out): node pairs 320 to 430 mV below VCM at ff_hot, no cm_shift figure, so the row fails (cmstep on a patched copy; faults check of the CI run at every corner). cm_shift row 5.17 / 4.50 / 5.66 mV/uA at tt / ss_cold / ff_hot; vtune_stability row 3.5 / 0.003 / 10.0 %.
    * - R26
      - The CM_HOLD equaliser (nfet_01v8, W 1, L 0.15) never conducts near VCM.
      - high
      - Transmission gate of nfet_01v8_lvt (14/0.15) and pfet_01v8_lvt (56/0.35) with its own inverter; at most 339 ohm at every corner by hand check (R31).
-     - hold row (every pair released 100 mV apart with CM_HOLD high, largest difference after 20 ns): 127.7 mV with the old switch at tt; {R26}
+     - hold row (every pair released 100 mV apart with CM_HOLD high, largest difference after 20 ns): 127.7 mV with the old switch at tt; 0.0001 / 0.0002 / 0.0001 mV at tt / ss_cold / ff_hot with the new switch (extracted cells).
    * - R27
      - CI cost 186 CPU-minutes, mostly transients and the repeated trim search.
      - medium
@@ -179,7 +181,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - The CM loops were never designed as loops: node A's step overshot 20.8 % at ss_cold, and under mismatch the node pairs reached +-14 mV at 3 sigma.
      - high
      - cmloop breaks each node pair's loop at its CMFB sense; CMFB pairs at W = 8; g2 and g3 sense one side of node A each; part of each node's MIM goes to VSS at the same differential value (doc/failures.md, 48 and 49).
-     - {R30}
+     - cm_stability row 5.6 / 7.0 / 4.4 % at tt / ss_cold / ff_hot (was 13.2 / 20.8 / 13.7); cm_loop_pm row 78.7 / 77.7 / 77.7 deg, DC loop gain at least 21 dB (A nodes) and 38 dB (B nodes); cm_mismatch rows, 3 sigma bounds over 30 samples: a1 -5.5 to 8.6, b1 -7.2 to 9.1, a2 -5.2 to 7.2, out -7.9 to 9.7 mV.
    * - R31
      - A plain transmission gate of nfet_01v8 and pfet_01v8 stays off at VCM at ss_cold.
      - high
@@ -199,7 +201,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - A release before the crossings are rerun.
      - medium
      - make crossings rerun on the released circuits before a release.
-     - {R34}
+     - Not done in this landing: the crossings stand as run on the earlier cell, and crossings_released_cell stays in signoff/pending; the release is not tried before they are rerun.
    * - R35
      - Shorter benches checked at one corner can hide slow tails.
      - medium

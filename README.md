@@ -80,8 +80,8 @@ code 16. Noise is from .noise.
 
 The drawn cell has its own configuration, `signoff/gm_cell.toml` (kind analog): Magic and KLayout
 DRC with zero errors, a netgen LVS match for gm_cell and gm_cell_in, and the cell's DC gain,
-extracted, at each corner's trimmed VTUNE (38.6, 40.0 and 37.2 dB at tt, ss_cold and ff_hot; at
-least 35 dB). Its result is SIGNOFF PASS.
+extracted, at each corner's trimmed VTUNE (38.3, 39.6 and 36.9 dB at tt, ss_cold and ff_hot; at
+least 35 dB). Its result is SIGNOFF PASS (2026-12-25).
 
 Planted faults, each a patch applied to a copy, are caught as follows:
 
@@ -89,17 +89,16 @@ Planted faults, each a patch applied to a copy, are caught as follows:
 |---|---|---|
 | the reference's start-up device tied off | circuit | bias_startup |
 | biquad2 given biquad1's capacitors | circuit | butterworth |
-| the CMFB pairs left out of gm_cell | circuit | cm_shift (11.95 mV/uA at tt) |
-| biquad1's node-B MIM side with its digits transposed | circuit, moves a model figure | model_butterworth (2.40 dB at tt) |
+| the CMFB pairs' D-side devices left out of gm_cell | circuit | cm_shift (no figure: every node pair 320 to 430 mV below VCM at ff_hot) |
+| biquad1's node-B MIM side with its digits transposed | circuit, moves a model figure | model_butterworth |
 | the D diode's source stripe on D's own track | layout | LVS |
 | the enable synchroniser bypassed | logic | seq_bench (the testbench's failures) |
 
-`signoff run --release` on `signoff/gm_cell.toml` ends in SIGNOFF PASS. On
-`signoff/mentune.toml` it ends in **SIGNOFF FAIL**: the spec check passes 23 of 24 items, and the
-CM step overshoot at ss_cold (20.77 % against 20 %) is open without an out-of-reach record, which
-the release bars do not allow; the faults check catches 5 of 5. The macro is therefore not
-released. Both release runs were made on 2026-12-24 on the circuits and benches of this release
-(the mentune run took 33 min 19 s).
+`signoff run --release` was not tried on this landing. The source headroom row is missed at 1.7 V
+and stands in the pending list with design budgets and the cell's layout redraw, and the
+crossings have not been rerun on these circuits, so the macro is not released. The last release
+try (2026-12-24, on the previous circuits) ended in SIGNOFF PASS on `signoff/gm_cell.toml` and
+SIGNOFF FAIL on `signoff/mentune.toml`, on the CM step overshoot at ss_cold, which is now met.
 
 The data sheet, `doc/datasheet.md`, gives every figure with its run, the tuning code against
 cutoff, the wake-up timing, the mismatch split, the model and the layout.

@@ -53,7 +53,7 @@ The analog macro `mentune` (netlist/mentune.spice) has the following pins.
 | VCM | output | common-mode reference (about 0.95 V) for the driving stage |
 | TUNE4..TUNE0 | input | tuning code, static CMOS levels |
 | BIAS_EN | input | high powers the macro up, low powers it down |
-| CM_HOLD | input | high equalises each node pair while the bias settles |
+| CM_HOLD | input | high closes a low-Vt transmission gate across each node pair (at most 339 ohm at every corner), so each pair is held equal while the bias settles |
 
 The sequencer `mentune_seq` (rtl/mentune_seq.sv) has these ports.
 
@@ -88,44 +88,50 @@ Each corner runs at its own trimmed code.
 ## 4. Electrical characteristics
 
 The table gives every row of the sign-off at the three corners, each at its own trimmed code.
-The figures come from `signoff run signoff/mentune.toml` as `.ci/run` runs it on a clean clone of
-this release (2026-12-24). The source column tells how each figure was made. E is the transistor
+The figures come from `signoff run signoff/mentune.toml` on the circuits and benches of this
+landing (2026-12-25). The source column tells how each figure was made. E is the transistor
 filter with both transconductor cells extracted from their layout (Magic, capacitance) and the
 bias blocks simulated from their schematics. M is the Verilog-A model of section 9, and L is the
 sequencer's logic. Noise is from .noise, so it is the noise of the filter with static bias.
 
 | parameter | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| trimmed code | 16 | 21 | 9 | 2 to 29 | E |
-| cutoff frequency (MHz) | 10.033 | 10.047 | 10.083 | 9.8 to 10.2 | E |
-| DC gain at 1.7 and 1.9 V, input CM at VCM and VCM +-20 mV, worst (dB) | +0.22 | +0.35 | +0.14 | -0.5 to +0.5 | E |
-| deviation from the ideal Butterworth, 100 kHz to 10 MHz (dB) | 0.066 | 0.148 | 0.024 | 0.5 | E |
-| 1 MHz gain after a sequenced wake-up (dB) | +0.08 | +0.07 | +0.05 | -1 to +1 at tt | E |
-| 40 MHz rejection against 1 MHz (dB) | 47.7 | 47.6 | 47.5 | 40 | E |
-| IM3, two tones of 50 mV differential peak at 4 and 4.5 MHz (dBc) | -67.3 | -64.7 | -68.7 | -40 (stretch -50) | E |
-| output noise, 100 kHz to 10 MHz (uVrms) | 244.7 | 202.8 | 286.7 | 350 | E |
-| power, active (mW) | 8.35 | 7.56 | 9.32 | 12 at tt | E |
-| power-down current (uA) | 0.027 | 0.027 | 0.071 | 3 at ff_hot (stretch) | E |
+| trimmed code | 17 | 21 | 10 | 2 to 29 | E |
+| cutoff frequency (MHz) | 10.074 | 9.911 | 10.070 | 9.8 to 10.2 | E |
+| DC gain at 1.7 and 1.9 V, input CM at VCM and VCM +-20 mV, worst (dB) | +0.22 | +0.35 | +0.13 | -0.5 to +0.5 | E |
+| deviation from the ideal Butterworth, 100 kHz to 10 MHz (dB) | 0.168 | 0.044 | 0.259 | 0.5 | E |
+| 1 MHz gain after a sequenced wake-up (dB) | +0.11 | +0.12 | +0.07 | -1 to +1 at tt | E |
+| 40 MHz rejection against 1 MHz (dB) | 48.3 | 48.6 | 48.4 | 40 | E |
+| IM3, two tones of 50 mV differential peak at 4 and 4.5 MHz (dBc) | -65.8 | -63.2 | -67.1 | -40 (stretch -50) | E |
+| output noise, 100 kHz to 10 MHz (uVrms) | 248.4 | 212.5 | 291.3 | 350 | E |
+| power, active (mW) | 8.59 | 7.91 | 9.57 | 12 at tt | E |
+| power-down current (uA) | 0.027 | 0.027 | 0.074 | 3 at ff_hot (stretch) | E |
 | wake-up, enable to output CM within 10 mV and ready (us) | 1.48 | 1.48 | 1.48 | 2 | E, L |
-| output CM error at ready, worst node pair (mV) | 0.002 | 0.006 | 0.002 | 10 | E |
-| VTUNE error at ready (mV) | 0.004 | 0.015 | 0.004 | 1 | E |
-| CM overshoot after a CM current step, worst node pair (%) | 13.2 | 20.8 | 13.7 | 20 | E |
-| CM shift per uA of CM current, worst node pair (mV/uA) | 8.2 | 7.2 | 8.9 | 10 | E |
+| output CM error at ready, worst node pair (mV) | 0.001 | 0.007 | 0.007 | 10 | E |
+| VTUNE error at ready (mV) | 0.002 | 0.008 | 0.001 | 1 | E |
+| CM overshoot after a CM current step, worst node pair (%) | 5.6 | 7.0 | 4.4 | 20 | E |
+| CM shift per uA of CM current, worst node pair (mV/uA) | 5.17 | 4.50 | 5.66 | 7 | E |
+| VTUNE overshoot after a step of the tuning current (%) | 3.5 | 0.003 | 10.0 | 20 | E |
+| phase margin of the CM loops, worst node pair (deg) | 78.7 | 77.7 | 77.7 | 50 | E |
+| node pairs released 100 mV apart with CM_HOLD high, after 20 ns (mV) | 0.0001 | 0.0002 | 0.0001 | 1 | E |
+| smallest Vds/Vdsat of the current sources, at 1.7 and 1.9 V | | 1.39, 2.70 | 0.86, 1.65 | 1.4 | E |
+| node-pair CM at the trimmed code and code 29, at rest and at the output peaks, 1.7 and 1.9 V (mV) | | 3.8, 4.2 | 6.9, 8.8 | 10 | E |
 | reference start-up after a supply ramp or power-down release (us) | 0.39 | 0.45 | 0.48 | 1 | E |
-| model cutoff against the transistors (%) | -0.57 | -0.86 | -0.58 | 3 (absolute) | M, E |
-| model deviation from the ideal Butterworth (dB) | 0.050 | 0.113 | 0.039 | 0.5 | M |
+| model cutoff against the transistors (%) | -0.54 | -0.36 | -0.64 | 3 (absolute) | M, E |
+| model deviation from the ideal Butterworth (dB) | 0.275 | 0.173 | 0.364 | 0.5 | M |
 
-The CM overshoot at ss_cold misses its limit by 0.8 %, and section 12 lists it as open. The
+The current sources' headroom misses its row at 1.7 V, and section 12 lists it as open. The
 mismatch rows run 30 fixed-seed samples at tt at the typical code 16.
 
 | parameter | value | limit | source |
 |---|---|---|---|
-| cutoff spread, sigma/mean | 0.56 % | 1.5 % | E |
-| output offset, sigma, untrimmed | 4.08 mV | 8 mV | E |
+| cutoff spread, sigma/mean | 0.78 % | 1.5 % | E |
+| output offset, sigma, untrimmed | 4.55 mV | 8 mV | E |
+| CM of each node pair against VCM, mean +- 3 sigma, a1 / b1 / a2 / out (mV) | -5.5..8.6 / -7.2..9.1 / -5.2..7.2 / -7.9..9.7 | +-10 | E |
 
 The drawn cell has its own sign-off (`signoff/gm_cell.toml`). Its DC gain, extracted, with its
-outputs open but for 1 pF a side, is 38.6, 40.0 and 37.2 dB at tt, ss_cold and ff_hot (limit
-35 dB).
+outputs open but for 1 pF a side, is 38.3, 39.6 and 36.9 dB at tt, ss_cold and ff_hot (limit
+35 dB; `signoff run signoff/gm_cell.toml`, SIGNOFF PASS, 2026-12-25).
 
 ![Frequency response at the three corners](response.png)
 
@@ -181,7 +187,7 @@ sign-off run): output CM, VTUNE, VCM and the sequencer's outputs.*
 ## 7. Power-down
 
 With BIAS_EN low every current is off, the tuning string and the VCM generator are cut and no
-gate floats. The macro then draws 0.027 uA at tt and 0.071 uA at ff_hot. A power-down of any
+gate floats. The macro then draws 0.027 uA at tt and 0.074 uA at ff_hot. A power-down of any
 length is followed by the full wake-up of section 6, and the reference starts within 0.48 us at
 every corner.
 
@@ -291,26 +297,26 @@ Icarus testbench and reset test find no failure and no unknown output (seq_tb, s
 
 ## 12. What was run, and what is open
 
-The figures of sections 4, 6, 7 and 11 come from one run of `signoff run` on each configuration,
-as `.ci/run` runs it on a clean clone of this release. Sections 5 and 9 come from `make
-model-records` and section 8 from `make mc300`, both run on 2026-12-24 (the records' ss_cold
-corner after the solver change of doc/failures.md, 46, the rest before it, on the same circuits). `signoff run --release` passed on `signoff/gm_cell.toml` and
-ended in SIGNOFF FAIL on `signoff/mentune.toml` (spec 23 of 24 items, faults 5 of 5): its open CM
-overshoot row bars a release. The
-crossings of the supply, temperature and process ranges were run with `make crossings` on an
-earlier state of the cell, and `doc/design_review.rst` records them. Noise is from .noise only,
-with the bias static.
+The figures of sections 4, 6, 7 and 11 come from one run of `signoff run` on each configuration
+on the circuits and benches of this landing (2026-12-25). Sections 5 and 9 (`make
+model-records`) and section 8 (`make mc300`) were run on 2026-12-24 on the previous circuits,
+before the CM loops, the sources' degeneration, the hold switch, the MIM split and the bias
+blocks changed, and have not been rerun. `signoff run --release` was not tried on this landing,
+and the crossings of the supply, temperature and process ranges (`make crossings`,
+`doc/design_review.rst`, section 2) were run on an earlier state of the cell. Noise is from
+.noise only, with the bias static.
 
 These items stay open in `signoff/pending`.
 
 | item | state |
 |---|---|
-| CM overshoot at ss_cold | 20.8 % against 20 % after three attempts |
+| current-source headroom | 0.86 at ff_hot, 1.7 V (the ITUNE mirror at code 29) and 1.39 at ss_cold, 1.7 V (MNY) against 1.4 |
+| mirror ratios | MNY 3.82 for 4, CMFB tails 0.939 for 1, sources 1.209 for 1.25 at ss_cold, 1.7 V, against a 3 % budget |
 | output devices' share of the noise | 61 % of the noise power at tt against a budget of a third (the noise row is met) |
 | reference start-up budget | 0.48 us against 0.3 us (the row, 1 us, is met) |
-| bias settling budget | 0.65 us against 0.4 us at ss_cold (the wake-up row is met) |
+| bias settling budget | IB within 1 % at 0.655 us against 0.4 us at ss_cold (the wake-up row is met) |
 | sigma of IREF | 0.63 % against 0.6 % |
 | tuning step | about 2.4 % a code against 2.7 % |
-| CMFB phase margin | shown by the CM step only, about 47 degrees at ss_cold for a second-order loop |
-| crossings | most runs made before the last two changes to the cell |
-| CI time | 37 min 23 s against the 30-minute aim (.ci/run on a clean clone of b9f1528, 2026-12-24) |
+| the cell's layout | drawn at 54,133 um2 by a channel router; the compact, matched redraw is not done |
+| crossings | run before this landing's changes |
+| CI time | {CI} |

@@ -238,3 +238,16 @@ are in `doc/design_review.rst`.
     - trim: the +-20 mV input-CM runs sweep 1 kHz only, gain_dc_db equal to twelve digits.
     The timings were taken on a loaded machine (load 6.5 to 7 on 8 cores); the CI log of this
     landing gives the real figure.
+53. **The bias blocks ran out of headroom at the supply's low end** (optable, the earlier bench
+    run): at ss_cold, 1.7 V, tune_dac's MBNC sat at Vds 0.133 V against Vdsat 0.146 V (its ratio
+    0.42 for 0.5), MPA/MPB read 3.1 to 3.3 for 4 and MNO 8.8 for 6; at ff_hot, 1.7 V, bias_dist's
+    ITUNE mirror MTU read 0.63 and MNB 1.38. Fix: tune_dac's bias mirrors built from one finger
+    size per type (NMOS 4/6, PMOS 8/2) with a lower cascode gate and a VBN start kick, and
+    bias_dist's NMOS copies at W/L = 1 and its ITUNE mirror at W/L = 256 (32 fingers of 16/2).
+    Every tune_dac ratio is now within 2.4 % of drawn and every bias_dist and tune_dac device at
+    1.9 Vdsat or more, except MTU at ff_hot, 1.7 V, code 29 (0.86 after attempts at 0.63, 0.84
+    and 0.86): the code-29 tap sits within about 60 mV of VDD there, which no mirror size can
+    fix. At 1024/4 the ITUNE mirror settled in 1.19 us at ss_cold and the ready_vtune row failed
+    (3.36 mV), hence L = 2. Costs: IB settles 0.655 us after EN at ss_cold (0.633 before), the
+    VTUNE driver's phase margin fell from 67.4 to 63.4 deg (ss_cold) and 54.7 to 53.6 deg
+    (ff_hot), and the cutoff spread rose from 0.56 to 0.78 % sigma/mean (30 samples, tt).
