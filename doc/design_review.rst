@@ -176,7 +176,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - CI cost 186 CPU-minutes, mostly transients and the repeated trim search.
      - medium
      - Transients cut to their windows with 2 ns steps where the figures allow, one operating point per trim code, KLU for the mismatch AC; each cut checked at tt and ss_cold, and at three corners for wakeup (doc/failures.md, 52).
-     - {R27}
+     - Not met: .ci/run on a clean clone of d87599a took 57 min 54 s on 8 cores (324 CPU-minutes; spec rows 2388 s, faults 1045 s) against 20 minutes and 100 CPU-minutes; the new optable runs (four, each a trim search and about twelve operating points with gmin stepping) and cmloop came in with this landing (pending ci_time).
    * - R30
      - The CM loops were never designed as loops: node A's step overshot 20.8 % at ss_cold, and under mismatch the node pairs reached +-14 mV at 3 sigma.
      - high
@@ -191,7 +191,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - Changed sources break the planted faults.
      - medium
      - The CMFB-removed fault rebuilt on the new generator and layout, leaving out MA2 and MB2, because a layout without MA1 and MB1 cannot be extracted (doc/failures.md, 51).
-     - Faults check of the CI run: {R32}
+     - Faults check of the CI run: 5 of 5 faults caught (CI run of d87599a, faults check 1045 s): bias_startup, butterworth, cm_shift (the CMFB fault, no figure at every corner), model_butterworth and seq_tb; the layout D short by LVS in signoff/gm_cell.toml.
    * - R33
      - Headroom judged only at 1.9 V and at rest.
      - medium

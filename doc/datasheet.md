@@ -319,4 +319,4 @@ These items stay open in `signoff/pending`.
 | tuning step | about 2.4 % a code against 2.7 % |
 | the cell's layout | drawn at 54,133 um2 by a channel router; the compact, matched redraw is not done |
 | crossings | run before this landing's changes |
-| CI time | {CI} |
+| CI time | .ci/run on a clean clone of d87599a took 57 min 54 s on 8 cores (324 CPU-minutes; spec rows 2388 s, faults 1045 s) against 20 minutes and 100 CPU-minutes |
