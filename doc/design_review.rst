@@ -181,7 +181,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - The CM loops were never designed as loops: node A's step overshot 20.8 % at ss_cold, and under mismatch the node pairs reached +-14 mV at 3 sigma.
      - high
      - cmloop breaks each node pair's loop at its CMFB sense; CMFB pairs at W = 8; g2 and g3 sense one side of node A each; part of each node's MIM goes to VSS at the same differential value (doc/failures.md, 48 and 49).
-     - cm_stability row 5.6 / 7.0 / 4.4 % at tt / ss_cold / ff_hot (was 13.2 / 20.8 / 13.7); cm_loop_pm row 78.7 / 77.7 / 77.7 deg, DC loop gain at least 21 dB (A nodes) and 38 dB (B nodes); cm_mismatch rows, 3 sigma bounds over 30 samples: a1 -5.5 to 8.6, b1 -7.2 to 9.1, a2 -5.2 to 7.2, out -7.9 to 9.7 mV.
+     - cm_stability row 5.7 / 7.1 / 4.5 % at tt / ss_cold / ff_hot (was 13.2 / 20.8 / 13.7); cm_loop_pm row 78.7 / 77.7 / 77.7 deg, DC loop gain at least 21 dB (A nodes) and 38 dB (B nodes); cm_mismatch rows, 3 sigma bounds over 30 samples: a1 -5.5 to 8.6, b1 -7.2 to 9.1, a2 -5.2 to 7.2, out -7.9 to 9.7 mV.
    * - R31
      - A plain transmission gate of nfet_01v8 and pfet_01v8 stays off at VCM at ss_cold.
      - high

@@ -58,7 +58,7 @@ code 16. Noise is from .noise.
 | power-down current (uA), stretch | <= 3 at ff_hot | | | 0.074 | extracted | met (stretch) |
 | function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.11 | | | extracted, logic | met |
 | function: 40 MHz rejection (dB) | >= 40 | 48.3 | 48.6 | 48.4 | extracted, logic | met |
-| CM step overshoot, worst node pair (%) | <= 20 | 5.6 | 7.0 | 4.4 | extracted | met |
+| CM step overshoot, worst node pair (%) | <= 20 | 5.7 | 7.1 | 4.5 | extracted | met |
 | reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | schematic | met |
 | model cutoff against the transistors | <= 3 % | 0.54 % | 0.36 % | 0.64 % | model, extracted | met |
 | sequencer testbench failures, reset-test unknowns | 0, 0 | 0, 0 | | | logic | met |

@@ -109,7 +109,7 @@ sequencer's logic. Noise is from .noise, so it is the noise of the filter with s
 | wake-up, enable to output CM within 10 mV and ready (us) | 1.48 | 1.48 | 1.48 | 2 | E, L |
 | output CM error at ready, worst node pair (mV) | 0.001 | 0.007 | 0.007 | 10 | E |
 | VTUNE error at ready (mV) | 0.002 | 0.008 | 0.001 | 1 | E |
-| CM overshoot after a CM current step, worst node pair (%) | 5.6 | 7.0 | 4.4 | 20 | E |
+| CM overshoot after a CM current step, worst node pair (%) | 5.7 | 7.1 | 4.5 | 20 | E |
 | CM shift per uA of CM current, worst node pair (mV/uA) | 5.17 | 4.50 | 5.66 | 7 | E |
 | VTUNE overshoot after a step of the tuning current (%) | 3.5 | 0.003 | 10.0 | 20 | E |
 | phase margin of the CM loops, worst node pair (deg) | 78.7 | 77.7 | 77.7 | 50 | E |
