@@ -14,13 +14,7 @@ bench::main {
     # model parameters at the same corner and code
     set cells [model::fixture $code]
     set biquads [model::biquad_params]
-    set sides {}
-    set grounded {}
-    foreach stage {1 2} {
-        lappend sides [dict get $biquads $stage wa] [dict get $biquads $stage wb]
-        lappend grounded [dict get $biquads $stage ga] [dict get $biquads $stage gb]
-    }
-    set mims [model::mim $sides $grounded]
+    set mims [model::node_mims $biquads]
     set card [model::card $cells $mims $biquads]
 
     # model filter

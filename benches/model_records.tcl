@@ -30,13 +30,7 @@ bench::main {
     for {set c 0} {$c < 32} {incr c} {lappend codes $c}
     set swept [model::fixture_codes $codes]
     set biquads [model::biquad_params]
-    set sides {}
-    set grounded {}
-    foreach stage {1 2} {
-        lappend sides [dict get $biquads $stage wa] [dict get $biquads $stage wb]
-        lappend grounded [dict get $biquads $stage ga] [dict get $biquads $stage gb]
-    }
-    set mims [model::mim $sides $grounded]
+    set mims [model::node_mims $biquads]
     set silent {gm3_in 0 gm3_cell 0 vn_in 0 vn_cell 0 fc_in 0 fc_cell 0}
     set cards {}
     foreach c $codes {

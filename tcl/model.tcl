@@ -300,6 +300,17 @@ proc ::model::noise_fit {f density} {
     return [list [expr {sqrt($white)}] [expr {$slope / $white}]]
 }
 
+# Per-side MIM capacitances of nodes A1 B1 A2 B2 from the biquads' sides BIQUADS (biquad_params).
+proc ::model::node_mims {biquads} {
+    set sides {}
+    set grounded {}
+    foreach stage {1 2} {
+        lappend sides [dict get $biquads $stage wa] [dict get $biquads $stage wb]
+        lappend grounded [dict get $biquads $stage ga] [dict get $biquads $stage gb]
+    }
+    return [mim $sides $grounded]
+}
+
 # ---- Model parameters ---------------------------------------------------------------------------
 
 # The .model card of mentune_model from the cell parameters CELLS (model::fixture), the per-side
