@@ -53,10 +53,11 @@ proc add {d} {
     lset rows $row [concat [lindex $rows $row] [list $d]]
 }
 
-# MOS of nf fingers, W per finger: STRIPES lists nf + 1 nets left to right, GATES nf nets or one.
-# Offsets are those of the kit's generator with top gate contacts off (measured from its GDS); its
-# low-Vt devices (VT lvt) draw to the same offsets.
-proc mos {name kind w l stripes gates {vt ""}} {
+# MOS of nf fingers, W per finger: STRIPES lists nf + 1 nets left to right, GATES nf nets or one,
+# BODY the net of its guard ring (VSS or VDD by default). Offsets are those of the kit's generator
+# with top gate contacts off (measured from its GDS). Neighbouring PMOS wells are 1.34 um apart,
+# so a PMOS can take an n-well net of its own without a wider gap (n-well spacing 1.27 um).
+proc mos {name kind w l stripes gates {body ""}} {
     global cursor gap
     set nf [expr {[llength $stripes] - 1}]
     if {[llength $gates] == 1} {set gates [lrepeat $nf $gates]}
@@ -67,8 +68,9 @@ proc mos {name kind w l stripes gates {vt ""}} {
     set height [expr {$diff0 + $w + 0.645}]
     set well   [expr {$kind eq "p" ? 0.45 : 0.0}]
     set x      [expr {$cursor + $well + 0.085}]
+    if {$body eq ""} {set body [expr {$kind eq "n" ? "VSS" : "VDD"}]}
     add [dict create name $name kind $kind w $w l $l nf $nf stripes $stripes gates $gates \
-             x $x width $width height $height pitch $pitch diff0 $diff0 vt $vt]
+             x $x width $width height $height pitch $pitch diff0 $diff0 body $body]
     set cursor [expr {$x - 0.085 + $width + $well + $gap}]
 }
 
@@ -116,7 +118,7 @@ proc terminals {d y} {
                          [list [expr {$c0 - $half}] [expr {$c1 + $half}]]]
         set i [expr {$j + 1}]
     }
-    lappend out [list [expr {[dict get $d kind] eq "n" ? "VSS" : "VDD"}] $x [expr {$y + 0.3}] down {}]
+    lappend out [list [dict get $d body] $x [expr {$y + 0.3}] down {}]
     return $out
 }
 
@@ -175,7 +177,7 @@ proc build {ports} {
                 dict set p l [dict get $d l]
                 set device sky130::sky130_fd_pr__res_high_po_$code
             } else {
-                set device sky130::sky130_fd_pr__${kind}fet_01v8[expr {[dict get $d vt] eq "" ? "" : "_[dict get $d vt]"}]
+                set device sky130::sky130_fd_pr__${kind}fet_01v8
                 set p [${device}_defaults]
                 set p [dict merge $p [dict create w [dict get $d w] l [dict get $d l] nf [dict get $d nf] topc 0]]
             }
@@ -308,8 +310,8 @@ proc placement {} {
     mos MIH2  n 0.5 0.5 {HOLDB VSS} CM_HOLD
     # MSEQ's two fingers are drawn as two devices, because at L=0.15 one gate bar over both
     # fingers comes within 0.14 um of the middle stripe's metal1
-    mos MSEQ1 n 7 0.15 {OUTN OUTP} CM_HOLD lvt
-    mos MSEQ2 n 7 0.15 {OUTP OUTN} CM_HOLD lvt
+    mos MSEQ1 n 7 0.15 {OUTN OUTP} CM_HOLD
+    mos MSEQ2 n 7 0.15 {OUTP OUTN} CM_HOLD
 
     # output sources as matched halves, then the D, tail and bias sources
     row
@@ -321,8 +323,16 @@ proc placement {} {
     mos MPT   p 20 4 {SPT T} VBP
     mos MPB   p 16 4 {SPB VBP SPB VBP SPB VBP SPB} VBP
 
-    # replica mirror, start boost and power-down PMOS
+    # hold switch first, which keeps the OUTP and OUTN tracks above it short, then the replica
+    # mirror, start boost and power-down PMOS
     row
+    # MSEQP as 16 single fingers of 10/0.15 for the same reason as MSEQ, alternating so that OUTP
+    # and OUTN carry equal junctions, each in its own n-well on VW
+    for {set i 1} {$i <= 16} {incr i} {
+        mos MSEQP$i p 10 0.15 [expr {$i % 2 ? {OUTP OUTN} : {OUTN OUTP}}] HOLDB VW
+    }
+    mos MWP   p 2 0.15 {VW VCM} ENB VW
+    mos MWD   p 2 0.15 {VDD VW} EN
     mos MPA   p 10 2 {VDDA VA VDDA VA VDDA} VA
     mos MPA2  p 10 2 {VDDA X VDDA X VDDA} VA
     mos MSWA  p 8 0.5 {VDD VDDA VDD} ENB
@@ -332,7 +342,6 @@ proc placement {} {
     mos MIE1  p 1 0.15 {VDD ENB} EN
     mos MSBP  p 0.5 0.15 {VDD VBP} EN
     mos MIH1  p 1 0.5 {VDD HOLDB} CM_HOLD
-    mos MSEQP p 7 0.35 {OUTP OUTN OUTP OUTN OUTP OUTN OUTP OUTN OUTP} HOLDB lvt
 
     # source resistors
     row

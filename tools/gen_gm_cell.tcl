@@ -114,13 +114,23 @@ set supply_switch_l  0.5
 set supply_switch_nf 2
 
 # hold switch
-# A transmission gate of the kit's low-Vt devices, because a gate of nfet_01v8 and pfet_01v8 stays
-# off at VCM at ss, -40 C, 1.7 V. There the PMOS carries the hold, and the NMOS helps at low VCM.
+# A plain transmission gate stays off at VCM at ss, -40 C, 1.7 V, because the n-well at VDD lifts
+# the PMOS threshold. MSEQP sits in n-wells of its own on VW, which MWP ties to VCM while EN is
+# high, so it has no body effect at the pair's CM. Its 160 um at L=0.15 give 1.04, 0.75 and
+# 0.36 kohm at ss_cold at VCM of 0.93, 0.95 and 1.00 V (VCM is 1.00 V there), against 1 kohm
+# needed per cell. A wider MSEQP loads the node pairs more (240 um moved the trimmed code up by
+# two). MSEQ adds little at ss_cold and helps at low VCM.
+# In power-down VCM falls within 30 ns of EN, while the node pairs take about 80 ns. With the
+# wells on VCM itself the diffusions on the pairs were forward-biased by 0.78 V (wakeup bench,
+# ss_cold), so MWD lifts VW to VDD while EN is low. Note that VW then discharges into VCM at
+# wake-up. VCM starts early and overshoots to 1.28 V once the bias comes up, and at tt the pairs
+# follow it to 0.40 V above VW (wakeup bench), over the 0.3 V that the hold_junction row allows.
 set hold_n_w         14
 set hold_n_nf        2
-set hold_p_w         56
-set hold_p_l         0.35
-set hold_p_nf        8
+set hold_p_w         160
+set hold_p_l         0.15
+set hold_p_nf        16
+set well_switch_w    2
 
 # ==================================================================================================
 # Schematic writer
@@ -191,7 +201,7 @@ proc sch::skip {dx} {
   incr x $dx
 }
 
-# kind is nfet, pfet, nfet_lvt or pfet_lvt, pins in drain, gate, source, bulk order
+# kind is nfet or pfet, pins in drain, gate, source, bulk order
 proc sch::mos {kind name drain gate source bulk w l {nf 1} {note ""}} {
   variable lines
   variable x
@@ -425,16 +435,21 @@ sch::row 1800
 sch::mos pfet MIH1 HOLDB CM_HOLD VDD VDD 1 0.5 1 \
   "CM_HOLD inverter; L=0.5 because MIH1 is off in power-down and would leak at ff_hot"
 sch::mos nfet MIH2 HOLDB CM_HOLD VSS VSS 0.5 0.5 1
-sch::mos nfet_lvt MSEQ OUTP CM_HOLD OUTN VSS $hold_n_w 0.15 $hold_n_nf \
-  "hold gate: CM_HOLD equalises the outputs while the CM loops run; at most 339 ohm over VCM of 0.90 to 1.05 V at every corner in the hand check (ss_cold the worst, ff_hot 87 ohm)"
-sch::mos pfet_lvt MSEQP OUTP HOLDB OUTN VDD $hold_p_w $hold_p_l $hold_p_nf \
-  "L=0.35 is the shortest pfet_01v8_lvt; about 23 fF a side and under 2 pA off at ff_hot with 250 mV across"
+sch::mos nfet MSEQ OUTP CM_HOLD OUTN VSS $hold_n_w 0.15 $hold_n_nf \
+  "hold gate: CM_HOLD equalises the outputs while the CM loops run. 0.55 to 1.04 kohm at tt over VCM of 0.90 to 0.95 V, 12 kohm or more at ss_cold"
+sch::mos pfet MSEQP OUTP HOLDB OUTN VW $hold_p_w $hold_p_l $hold_p_nf \
+  "n-wells on VW, so no body effect at the pair's CM; with MSEQ at most 1.52 kohm (ss_cold), 125 ohm (tt) and 56 ohm (ff_hot) over VCM of 0.90 to 1.05 V"
+sch::mos pfet MWP VW ENB VCM VW $well_switch_w 0.15 1 \
+  "well switch: VW follows VCM while EN is high (22 kohm at ss_cold, 1.00 V)"
+sch::mos pfet MWD VW EN VDD VDD $well_switch_w 0.15 1 \
+  "VW at VDD while EN is low, so the pairs falling behind VCM in power-down leave the wells reverse-biased"
 sch::note [join {
-  "Hand check (ngspice, the kit's corner models, one device at a time): Vt with body effect, terminals at VCM of 0.93 to 1.00 V."
-  "ss, -40 C, 1.7 V: nfet_01v8_lvt 0.78 to 0.86 V (W 7 to 1 um), so Vgs of 0.70 to 0.77 V leaves it nearly off;"
-  "pfet_01v8_lvt 0.69 to 0.72 V, so Vsg of 0.93 to 1.00 V turns it on."
-  "ff, 85 C, 1.9 V: 0.58 to 0.63 V and 0.22 to 0.32 V, both on."
-  "tt: 0.67 to 0.74 V and 0.44 to 0.51 V."
+  "Hand check with the kit's corner models, one device at a time and 10 mV across at VCM of 0.90 to 1.05 V."
+  "At ss, -40 C, 1.7 V MSEQP reads 1736 to 197 ohm and MSEQ 12 to 58 kohm up to 0.95 V."
+  "A pfet_01v8 of 56 um at L=0.15 reads 59 to 2.4 kohm with its n-well at VDD and 5.1 to 0.57 kohm with it on VCM,"
+  "and 210 um at L=0.18 read 2.6 kohm at 0.90 V (1.36 kohm at L=0.15)."
+  "At tt MSEQP reads 163 to 73 ohm and MSEQ 0.55 to 6.4 kohm."
+  "At ff, 85 C, 1.9 V MSEQP reads 75 to 49 ohm and MSEQ 220 to 612 ohm."
 } " "] $sch::x [expr {$sch::y - 40}]
 
 sch::write $output_file
