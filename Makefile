@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test clean optables mc300 crossings seq-tb flow model-records
+.PHONY: all netlists layout test clean optables mc300 mc-cm crossings seq-tb flow model-records
 all: netlists layout
 
 # Parts of the build that live with their sources (the sequencer's compile for d_cosim, ...).
@@ -70,6 +70,13 @@ optables: all
 mc300: all
 	signoff sim signoff/mentune.toml mc --corner tt --samples 300 --out build/mc300
 	tclsh tools/mc_split.tcl build/mc300 | tee build/mc300/split.txt
+
+# The node pairs' CM under 30-sample mismatch at the slow-cold and fast-hot corners (the
+# cm_mismatch rows run at tt only); the datasheet records it. Not part of `make test`.
+MC_CM_CORNERS := ss_cold ff_hot
+mc-cm: all
+	@set -e; for corner in $(MC_CM_CORNERS); do \
+	  signoff sim signoff/mentune.toml mc --corner $$corner --samples 30 --out build/mc-cm/$$corner; done
 
 # The sequencer through the stock OpenROAD flow on sky130hd into build/flow (the seq_flow bench
 # reruns it from an empty folder). Yosys's abc hangs when TERM is unset or dumb and TMPDIR is a

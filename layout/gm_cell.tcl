@@ -274,18 +274,19 @@ proc placement {} {
     # CM sinks and CMFB pairs, mirrored about MND
     row
     mos MOP   n 3 1 {SOP OUTP SOP OUTP SOP} D
-    mos MA1   n 8 2 {VDD TA} SENP
-    mos MA2   n 8 2 {D TA} VCM
-    mos MTA   n 20 2 {TA VSS TA} T
+    mos MA1   n 8 2 {VDD TA VDD} SENP
+    mos MA2   n 8 2 {TA D TA} VCM
+    mos MTA   n 20 2 {TA VSS TA VSS TA} T
     mos MND   n 6 1 {D SND} D
-    mos MTB   n 20 2 {TB VSS TB} T
-    mos MB2   n 8 2 {D TB} VCM
-    mos MB1   n 8 2 {VDD TB} SENN
+    mos MTB   n 20 2 {TB VSS TB VSS TB} T
+    mos MB2   n 8 2 {TB D TB} VCM
+    mos MB1   n 8 2 {VDD TB VDD} SENN
     mos MON   n 3 1 {SON OUTN SON OUTN SON} D
 
     # bias NMOS, start boost, power-down switches
     row
-    mos MNT   n 20 2 {T VSS T} T
+    mos MNT   n 20 2 {TR VSS TR VSS TR} T
+    mos MXT   n 8 2 {TR T TR T TR} VCM
     mos MNM   n 0.5 2 {VA VSS} IB
     mos MIB   n 1 2 {VSS IB VSS IB VSS IB} IB
     set stripes {VSS}
@@ -317,8 +318,8 @@ proc placement {} {
     mos MPNA  p 20 4 {SPNA OUTN SPNA OUTN SPNA OUTN SPNA} VBP
     mos MPNB  p 20 4 {SPNB OUTN SPNB OUTN SPNB OUTN SPNB} VBP
     mos MPPB  p 20 4 {SPPB OUTP SPPB OUTP SPPB OUTP SPPB} VBP
-    mos MPD   p 20 4 {SPD D SPD D SPD D SPD D} VBP
-    mos MPT   p 20 4 {SPT T} VBP
+    mos MPD   p 20 4 {SPD D SPD D SPD D SPD D SPD} VBP
+    mos MPT   p 20 4 {SPT T SPT} VBP
     mos MPB   p 16 4 {SPB VBP SPB VBP SPB VBP SPB} VBP
 
     # replica mirror, start boost and power-down PMOS
@@ -340,8 +341,8 @@ proc placement {} {
     resistor RPNA 5.73 17.11 VDD SPNA
     resistor RPNB 5.73 17.11 VDD SPNB
     resistor RPPB 5.73 17.11 VDD SPPB
-    resistor RPD  5.73 14.46 VDD SPD
-    resistor RPT  1.41 22.98 VDD SPT
+    resistor RPD  5.73 12.40 VDD SPD
+    resistor RPT  1.41 11.49 VDD SPT
     resistor RPB  5.73 20.40 VDD SPB
     resistor RND  1.41 13.4  SND VSS
     resistor ROP  1.41 6.7   SOP VSS

@@ -307,16 +307,30 @@ proc ::bench::mos_devices {devices} {
     return $out
 }
 
-# Roles of the MOS devices MOS of one schematic cell. A diode has its gate on its drain. A device
-# whose gate is a diode's gate of its own type, and which is no diode itself, is a current source:
-# a cascode when its source is the drain of another such device, else a mirror of those diodes.
-# Names in EXCLUDE (boost detectors, whose output node rests near a rail by design) are left out,
-# and each must exist. Returns a list of dicts: name, role, refs (the diodes on its gate).
+# Roles of the MOS devices MOS of one schematic cell. A diode has its gate on its drain, or on the
+# drain of a series device of its own type whose source is its drain (a reference held at its
+# mirror's Vds by a replica). A device whose gate is a diode's gate of its own type, and which is
+# no diode itself, is a current source: a cascode when its source is the drain of another such
+# device, else a mirror of those diodes. Names in EXCLUDE (boost detectors, whose output node rests
+# near a rail by design) are left out, and each must exist. Returns a list of dicts: name, role,
+# refs (the diodes on its gate).
 proc ::bench::current_sources {mos {exclude {}}} {
     set diodes [dict create]
+    set references {}
     foreach dev $mos {
+        set key [dict get $dev type],[dict get $dev g]
         if {[dict get $dev g] eq [dict get $dev d]} {
-            dict lappend diodes [dict get $dev type],[dict get $dev g] [dict get $dev name]
+            dict lappend diodes $key [dict get $dev name]
+            lappend references [dict get $dev name]
+            continue
+        }
+        foreach series $mos {
+            if {[dict get $series type] eq [dict get $dev type] && [dict get $series d] eq [dict get $dev g]
+                    && [dict get $series s] eq [dict get $dev d]} {
+                dict lappend diodes $key [dict get $dev name]
+                lappend references [dict get $dev name]
+                break
+            }
         }
     }
     set names {}
@@ -327,7 +341,7 @@ proc ::bench::current_sources {mos {exclude {}}} {
     set sources {}
     foreach dev $mos {
         set key [dict get $dev type],[dict get $dev g]
-        if {[dict get $dev g] eq [dict get $dev d] || ![dict exists $diodes $key]} continue
+        if {[dict get $dev name] in $references || ![dict exists $diodes $key]} continue
         if {[lsearch -exact -nocase $exclude [dict get $dev name]] >= 0} continue
         lappend sources $dev
     }

@@ -94,6 +94,22 @@ test roles-3 {an excluded name that the cell does not hold is an error} -body {
     bench::current_sources [schematic] {XMGONE}
 } -returnCodes error -match glob -result {*XMGONE is not in the cell*}
 
+test roles-4 {a reference held at its mirror's Vds by a series replica: the tails mirror it, the replica and the reference are no sources} -body {
+    set devs [bench::mos_devices [bench::subckt_devices [file join $cases replica.spice] tails]]
+    set out {}
+    foreach s [bench::current_sources $devs] {
+        lappend out [dict get $s name] [dict get $s role] [dict get $s refs]
+    }
+    set out
+} -result {XMPT mirror XMPB XMTA mirror XMNT XMTB mirror XMNT}
+
+test roles-5 {without its replica the same reference is no diode, and its tails are no sources} -body {
+    set devs [bench::mos_devices [bench::subckt_devices [file join $cases replica.spice] tails]]
+    set out {}
+    foreach s [bench::current_sources [without $devs XMXT]] {lappend out [dict get $s name]}
+    set out
+} -result {XMPT}
+
 # ---- Matching the netlist -----------------------------------------------------------------------
 
 test match-1 {fingers found in either channel order; the renamed source nets kept apart} -body {

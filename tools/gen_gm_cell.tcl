@@ -31,14 +31,19 @@ set cmff_nf          2
 set cmff_units       2
 
 # CMFB pairs and tails
-# Each pair device runs at 6 uA (tt). W=8 and L=2 give 1.5 times the CM loop gain of W=3, so that
-# a node pair's CM stays within VCM +-10 mV at 3 sigma of mismatch. Node A's loop is held down by
-# its grounded MIMs and by g2 and g3 sensing one side each (biquad.spice). The tails are 1:1 of
-# MNT, in two fingers of 20 so that they stay saturated at the output peaks at ff_hot, 1.7 V.
-set cmfb_w           8
+# Each pair device runs at 12 uA (tt) in two fingers of 8/2: twice the current at the density of
+# the 8/2 pair, so twice its gm, which halves the closed-loop CM impedance of node B (held by g4
+# alone) and halves the part of the CM error that the loop leaves; the pair's offset falls by
+# the square root of its doubled area. The tails are 1:1 of MNT, in four fingers of 20 so that
+# they stay saturated at the output peaks at ff_hot, 1.7 V. MNT's drain sits under MXT, a replica
+# of one pair at balance (gate at VCM), so that it copies the tails at their own Vds: with MNT as a
+# plain diode the tails ran 6 % under it at ss_cold, and the missing current moved every node
+# pair's CM down by 3 to 10 mV.
+set cmfb_w           16
+set cmfb_nf          2
 set cmfb_l           2
-set tail_w           40
-set tail_nf          2
+set tail_w           80
+set tail_nf          4
 set tail_l           2
 
 # output sinks
@@ -58,19 +63,19 @@ set sink_diode_r_l   13.4
 # Each output source is two halves (MPPA and MPPB at OUTP) that together carry the main current
 # plus a margin of 32 uA (tt), with L=4 for DC gain. Each half has its own 1.0 kohm resistor,
 # which halves the resistor mismatch (offset). MPD feeds D with half an output source plus one
-# CMFB tail (7/12 of MPP). MPT sets the tails to 1/12 of MPP from VBP, so D stays balanced at
+# CMFB tail (8/12 of MPP). MPT sets the tails to 2/12 of MPP from VBP, so D stays balanced at
 # every code. The resistors are 0.6 of their first lengths, so that VBP stays 0.158 V above VSS at
 # ss_cold, code 29, and MNY saturated (Vds 1.49 Vdsat); their ratios are kept.
 set source_w         240
 set source_nf        12
 set source_l         4
 set source_r_l       17.11
-set feed_w           140
-set feed_nf          7
-set feed_r_l         14.46
-set tail_ref_w       20
-set tail_ref_nf      1
-set tail_ref_r_l     22.98
+set feed_w           160
+set feed_nf          8
+set feed_r_l         12.40
+set tail_ref_w       40
+set tail_ref_nf      2
+set tail_ref_r_l     11.49
 
 # bias diode
 # MPB is 2/5 of an output source and carries 64 uA (tt). VBP is within 1 % by 0.32 us at ss_cold,
@@ -313,12 +318,12 @@ foreach {side input note} {
 
 # CMFB pairs
 sch::row 1000
-sch::mos nfet MA1 VDD SENP TA VSS $cmfb_w $cmfb_l 1 \
-  "CMFB pair A: SENP against VCM, 6 uA a device (tt); W=8 for CM loop gain"
-sch::mos nfet MA2 D VCM TA VSS $cmfb_w $cmfb_l 1 \
+sch::mos nfet MA1 VDD SENP TA VSS $cmfb_w $cmfb_l $cmfb_nf \
+  "CMFB pair A: SENP against VCM, 12 uA a device (tt); twice the 8/2 pair at its density, for twice the CM loop gain"
+sch::mos nfet MA2 D VCM TA VSS $cmfb_w $cmfb_l $cmfb_nf \
   "output CM up: less is taken from D, so more is sunk at the outputs"
-sch::mos nfet MB1 VDD SENN TB VSS $cmfb_w $cmfb_l 1 "pair B: SENN against VCM"
-sch::mos nfet MB2 D VCM TB VSS $cmfb_w $cmfb_l 1 "as MA2"
+sch::mos nfet MB1 VDD SENN TB VSS $cmfb_w $cmfb_l $cmfb_nf "pair B: SENN against VCM"
+sch::mos nfet MB2 D VCM TB VSS $cmfb_w $cmfb_l $cmfb_nf "as MA2"
 sch::mos nfet MTA TA T VSS VSS $tail_w $tail_l $tail_nf \
   "tail of pair A, 1:1 of MNT; wide so it stays saturated under the pair"
 sch::mos nfet MTB TB T VSS VSS $tail_w $tail_l $tail_nf "tail of pair B"
@@ -350,9 +355,9 @@ foreach {name output note} {
   sch::mos pfet $name $output VBP S[string range $name 1 end] VDD $half_w $source_l $half_nf $note
 }
 sch::mos pfet MPD D VBP SPD VDD $feed_w $source_l $feed_nf \
-  "feeds D: half an output source plus one CMFB tail (7/12 of MPP)"
+  "feeds D: half an output source plus one CMFB tail (8/12 of MPP)"
 sch::mos pfet MPT T VBP SPT VDD $tail_ref_w $source_l $tail_ref_nf \
-  "tail reference from VBP (1/12 of MPP), so D stays balanced at every code"
+  "tail reference from VBP (2/12 of MPP), so D stays balanced at every code"
 sch::mos pfet MPB VBP VBP SPB VDD $bias_w $source_l $bias_nf \
   "bias diode, 2/5 of an output source: 64 uA (tt); VBP within 1 % by 0.32 us at ss_cold, and 20 uA of margin at ss_cold"
 
@@ -366,9 +371,11 @@ foreach {name note} {
   sch::res 5p73 $name VDD S[string range $name 1 end-1] $source_r_l $note
 }
 sch::res 5p73 RPD VDD SPD $feed_r_l "scaled as MPD, length set in simulation for node pairs at VCM"
-sch::res 1p41 RPT VDD SPT $tail_ref_r_l "sets the tails to 1/12 of MPP (length set in simulation)"
+sch::res 1p41 RPT VDD SPT $tail_ref_r_l "sets the tails to 2/12 of MPP (length set in simulation)"
 sch::res 5p73 RPB VDD SPB $bias_r_l "scaled as MPB"
-sch::mos nfet MNT T T VSS VSS $tail_w $tail_l $tail_nf "tail diode"
+sch::mos nfet MNT TR T VSS VSS $tail_w $tail_l $tail_nf "tail reference, drain at the tails' Vds"
+sch::mos nfet MXT T VCM TR VSS [expr {2 * $cmfb_w}] $cmfb_l [expr {2 * $cmfb_nf}] \
+  "replica of one CMFB pair at balance: holds MNT's drain where the tails' drains sit"
 
 # ==================================================================================================
 # Main-current replica
