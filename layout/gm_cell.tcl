@@ -241,6 +241,13 @@ proc build {ports} {
 # gm_cell_in, as in its schematic; widths stay on the 5 nm grid.
 proc core {w} { return [expr {round($w * $::core_scale / 0.005) * 0.005}] }
 
+# stripe nets of an N-finger device, A and B alternating from A
+proc alternate {a b n} {
+    set stripes [list $a]
+    for {set i 0} {$i < $n} {incr i} {lappend stripes [expr {$i % 2 ? $a : $b}]}
+    return $stripes
+}
+
 proc placement {} {
 
     # degeneration: one row of units on VTUNE, two per drain stripe, dummies at both ends
@@ -274,19 +281,20 @@ proc placement {} {
     # CM sinks and CMFB pairs, mirrored about MND
     row
     mos MOP   n 3 1 {SOP OUTP SOP OUTP SOP} D
-    mos MA1   n 8 2 {VDD TA VDD} SENP
-    mos MA2   n 8 2 {TA D TA} VCM
-    mos MTA   n 20 2 {TA VSS TA VSS TA} T
+    set n $::cmfb_fingers
+    mos MA1   n 8 2 [alternate VDD TA $n] SENP
+    mos MA2   n 8 2 [alternate [expr {$n > 1 ? "TA" : "D"}] [expr {$n > 1 ? "D" : "TA"}] $n] VCM
+    mos MTA   n 20 2 [alternate TA VSS [expr {2 * $n}]] T
     mos MND   n 6 1 {D SND} D
-    mos MTB   n 20 2 {TB VSS TB VSS TB} T
-    mos MB2   n 8 2 {TB D TB} VCM
-    mos MB1   n 8 2 {VDD TB VDD} SENN
+    mos MTB   n 20 2 [alternate TB VSS [expr {2 * $n}]] T
+    mos MB2   n 8 2 [alternate [expr {$n > 1 ? "TB" : "D"}] [expr {$n > 1 ? "D" : "TB"}] $n] VCM
+    mos MB1   n 8 2 [alternate VDD TB $n] SENN
     mos MON   n 3 1 {SON OUTN SON OUTN SON} D
 
     # bias NMOS, start boost, power-down switches
     row
-    mos MNT   n 20 2 {TR VSS TR VSS TR} T
-    mos MXT   n 8 2 {TR T TR T TR} VCM
+    mos MNT   n 20 2 [alternate TR VSS [expr {2 * $n}]] T
+    mos MXT   n 8 2 [alternate TR T [expr {2 * $n}]] VCM
     mos MNM   n 0.5 2 {VA VSS} IB
     mos MIB   n 1 2 {VSS IB VSS IB VSS IB} IB
     set stripes {VSS}
@@ -318,8 +326,8 @@ proc placement {} {
     mos MPNA  p 20 4 {SPNA OUTN SPNA OUTN SPNA OUTN SPNA} VBP
     mos MPNB  p 20 4 {SPNB OUTN SPNB OUTN SPNB OUTN SPNB} VBP
     mos MPPB  p 20 4 {SPPB OUTP SPPB OUTP SPPB OUTP SPPB} VBP
-    mos MPD   p 20 4 {SPD D SPD D SPD D SPD D SPD} VBP
-    mos MPT   p 20 4 {SPT T SPT} VBP
+    mos MPD   p 20 4 [alternate SPD D [expr {6 + $n}]] VBP
+    mos MPT   p 20 4 [alternate SPT T $n] VBP
     mos MPB   p 16 4 {SPB VBP SPB VBP SPB VBP SPB} VBP
 
     # replica mirror, start boost and power-down PMOS
@@ -341,8 +349,8 @@ proc placement {} {
     resistor RPNA 5.73 17.11 VDD SPNA
     resistor RPNB 5.73 17.11 VDD SPNB
     resistor RPPB 5.73 17.11 VDD SPPB
-    resistor RPD  5.73 12.40 VDD SPD
-    resistor RPT  1.41 11.49 VDD SPT
+    resistor RPD  5.73 $::feed_r_l VDD SPD
+    resistor RPT  1.41 $::tail_ref_r_l VDD SPT
     resistor RPB  5.73 20.40 VDD SPB
     resistor RND  1.41 13.4  SND VSS
     resistor ROP  1.41 6.7   SOP VSS
@@ -352,7 +360,11 @@ proc placement {} {
 # ==================================================================================================
 # Cells
 # ==================================================================================================
-foreach {cell core_scale} {gm_cell 1.0 gm_cell_in 1.015} {
+# gm_cell_in carries the CMFB at half of gm_cell's (its schematic gives the reason)
+foreach {cell core_scale cmfb_fingers feed_r_l tail_ref_r_l} {
+    gm_cell    1.0   2 12.40 11.49
+    gm_cell_in 1.015 1 14.20 22.98
+} {
     set rows   {}
     set row    -1
     set cursor 0.0

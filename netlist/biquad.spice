@@ -7,12 +7,12 @@
 * g1: input into A; gm_cell_in is slightly stronger than g3, which centres the DC loss
 Xg1 VDD VSS INP INN AP AN VTUNE VCM IB1 EN CM_HOLD AP AN gm_cell_in
 * g2: damping, A back onto itself with its inputs swapped (-g)
-* g2 and g3 sense VCM on both CMFB pairs, so A's CM loop is g1's alone and has the gain of node
-* B's, which g4 holds: with the pairs at twice their old gm, a second sensing cell on A took its
-* CM step overshoot to 21 % at tt
-Xg2 VDD VSS AN AP AP AN VTUNE VCM IB2 EN CM_HOLD VCM VCM gm_cell
+* g2 and g3 each sense one side of A against VCM (their other CMFB pair stays balanced); the
+* signal each injects into A's CM cancels the other's. With g1's CMFB at half of theirs, A's loop
+* has one and a half times the gain of B's, which g4 holds alone
+Xg2 VDD VSS AN AP AP AN VTUNE VCM IB2 EN CM_HOLD AP VCM gm_cell
 * g3: B back into A, inputs swapped (-g)
-Xg3 VDD VSS OUTN OUTP AP AN VTUNE VCM IB3 EN CM_HOLD VCM VCM gm_cell
+Xg3 VDD VSS OUTN OUTP AP AN VTUNE VCM IB3 EN CM_HOLD VCM AN gm_cell
 * g4: A into B (the output node)
 Xg4 VDD VSS AP AN OUTP OUTN VTUNE VCM IB4 EN CM_HOLD OUTP OUTN gm_cell
 * C1 on node A, C2 on node B: floating MIMs, two anti-parallel halves each
