@@ -7,9 +7,9 @@
 * g1: input into A; gm_cell_in is slightly stronger than g3, which centres the DC loss
 Xg1 VDD VSS INP INN AP AN VTUNE VCM IB1 EN CM_HOLD AP AN gm_cell_in
 * g2: damping, A back onto itself with its inputs swapped (-g)
-* g2 and g3 each sense one side of A against VCM (their other CMFB pair stays balanced), so A's
-* CM loop has the gain of two cells rather than three; the signal each injects into A's CM
-* cancels the other's
+* g2 and g3 each sense one side of A against VCM (their other CMFB pair stays balanced); the
+* signal each injects into A's CM cancels the other's. With g1's CMFB at half of theirs, A's loop
+* has one and a half times the gain of B's, which g4 holds alone
 Xg2 VDD VSS AN AP AP AN VTUNE VCM IB2 EN CM_HOLD AP VCM gm_cell
 * g3: B back into A, inputs swapped (-g)
 Xg3 VDD VSS OUTN OUTP AP AN VTUNE VCM IB3 EN CM_HOLD VCM AN gm_cell
