@@ -1,0 +1,6 @@
+* ==================================================================================================
+* no_instance.spice: a subcircuit without instances
+* ==================================================================================================
+
+.subckt nothing A B
+.ends
