@@ -170,8 +170,9 @@ proc ::devices::literal {word} {
 }
 
 # VT is read by position, as the seventh argument of mos, so that optional arguments can follow
-# it. A word there that looks like a Vt flavour (lvt, hvt, ulvt, ...) names another device; any
-# other word is taken as a net and leaves the plain device.
+# it; a mos without VT takes the body net there. A word there that looks like a Vt flavour (lvt,
+# hvt, ulvt, ...) names another device; any other word is taken as a net and leaves the plain
+# device.
 proc ::devices::flavour {word} {
     return [regexp -nocase {^[a-z]{0,2}vt$} $word]
 }
@@ -206,8 +207,9 @@ proc ::devices::signature_failures {file text} {
         lassign $words - name arguments
         set names {}
         foreach argument [literal $arguments] {lappend names [lindex $argument 0]}
-        if {$name eq "mos" && ([lindex $names 1] ne "kind" || [lindex $names 6] ne "vt")} {
-            lappend failures "$file: mos takes {$names}, not kind second and vt seventh"
+        if {$name eq "mos" && ([lindex $names 1] ne "kind" || [lindex $names 6] ni {vt body}
+                               || [lsearch -exact [lrange $names 7 end] vt] >= 0)} {
+            lappend failures "$file: mos takes {$names}, not kind second and vt or body seventh"
         }
         if {$name eq "resistor" && [lindex $names 1] ne "w"} {
             lappend failures "$file: resistor takes {$names}, not w second"

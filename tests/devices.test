@@ -104,9 +104,9 @@ test layout-8 {gencell of a variable set otherwise, or never set, fails} -body {
 } -result {tests/cases/devices/device_runtime.tcl: cannot read gencell of $device = [lindex $devices 0] (device name built at run time)
 tests/cases/devices/device_runtime.tcl: gencell of $other, which is never set}
 
-test layout-9 {a mos helper whose seventh argument is not vt fails} -body {
+test layout-9 {a mos helper whose seventh argument is neither vt nor body, or with vt later, fails} -body {
     layout signature.tcl
-} -result {tests/cases/devices/signature.tcl: mos takes {name kind w l stripes gates body vt}, not kind second and vt seventh}
+} -result {tests/cases/devices/signature.tcl: mos takes {name kind w l stripes gates body vt}, not kind second and vt or body seventh}
 
 # ---- The product --------------------------------------------------------------------------------
 
