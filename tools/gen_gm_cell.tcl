@@ -128,8 +128,10 @@ set supply_switch_nf 2
 # In power-down VCM falls within 30 ns of EN, while the node pairs take about 80 ns. With the
 # wells on VCM itself the diffusions on the pairs were forward-biased by 0.78 V (wakeup bench,
 # ss_cold), so MWD lifts VW to VDD while EN is low. Note that VW then discharges into VCM at
-# wake-up. VCM starts early and overshoots to 1.28 V once the bias comes up, and at tt the pairs
-# follow it to 0.40 V above VW (wakeup bench), over the 0.3 V that the hold_junction row allows.
+# wake-up. With the CMFB pairs' and MXT's gates on VCM this leaves the junctions at most 63, 113
+# and 72 mV forward at tt, ss_cold and ff_hot (wakeup bench); with half those gates on VCM the
+# kick lifted the pairs 0.40 V above VW at tt. A longer MWP held the junctions under 125 mV but
+# left VTUNE 2.5 to 5.8 mV off at ready at ss_cold.
 set hold_n_w         14
 set hold_n_nf        2
 set hold_p_w         160

@@ -130,6 +130,7 @@ Targets outside `make test` are listed below.
 |---|---|
 | `make optables` | operating-point tables |
 | `make mc300` | 300 mismatch samples and the per-block split of the cutoff and offset spread |
+| `make mc-cm` | the node pairs' CM under 30 mismatch samples at ss_cold and ff_hot |
 | `make -j4 crossings` | each block's shortest bench at the six crossing corners of `tools/crossings.toml` |
 | `make model-records` | the model's cutoff over all codes, IM3 against amplitude and noise density, three corners |
 | `make seq-tb` | the sequencer's Icarus testbench by hand |
@@ -160,7 +161,9 @@ OPEN for `signoff/mentune.toml`: every failing item is on the pending list.
 - `tools/records.tcl` (model records summary), `tools/plots.tcl` (datasheet plots)
 - `benches/` decks and command benches; `tcl/meas.tcl` (measurement code), `tcl/trim.tcl` (the trim
   search), `tcl/bench.tcl` (what the command benches share); `tools/mc_split.tcl` (mismatch split)
-- `tests/` tcltest cases (`tests/cases/` their inputs), `tests/faults/` planted faults
+- `tests/` tcltest cases (`tests/cases/` their inputs), among them `tests/devices.test`, which
+  holds every built netlist and every device the layout script places to the kit devices that the
+  product may use (`tcl/devices.tcl`); `tests/faults/` planted faults
 - `signoff/` the configurations, the copy of the locked limits, `pending`
 - `doc/datasheet.md` the datasheet and its plots, `doc/design_review.rst` the review table (R1 to
   R22 and the second review's cases) with the crossings, `doc/failures.md` design failures

@@ -53,7 +53,7 @@ The analog macro `mentune` (netlist/mentune.spice) has the following pins.
 | VCM | output | common-mode reference (about 0.95 V) for the driving stage |
 | TUNE4..TUNE0 | input | tuning code, static CMOS levels |
 | BIAS_EN | input | high powers the macro up, low powers it down |
-| CM_HOLD | input | high closes a low-Vt transmission gate across each node pair (at most 339 ohm at every corner), so each pair is held equal while the bias settles |
+| CM_HOLD | input | high closes a switch across each cell's outputs (a pfet_01v8 of 160/0.15 whose n-well follows VCM while BIAS_EN is high, beside an nfet_01v8 of 14/0.15), so each node pair is held equal while the bias and the CM loops settle; low leaves the pairs free |
 
 The sequencer `mentune_seq` (rtl/mentune_seq.sv) has these ports.
 

@@ -251,3 +251,62 @@ are in `doc/design_review.rst`.
     (3.36 mV), hence L = 2. Costs: IB settles 0.655 us after EN at ss_cold (0.633 before), the
     VTUNE driver's phase margin fell from 67.4 to 63.4 deg (ss_cold) and 54.7 to 53.6 deg
     (ff_hot), and the cutoff spread rose from 0.56 to 0.78 % sigma/mean (30 samples, tt).
+
+## CM loops at twice the gain, and the hold on the kit's standard devices
+54. **Node A's CM step overshot 21 % at tt once the CMFB pairs had twice their gm** (pairs of
+    16/2 at 12 uA a device, cmstep on the extracted cells: a1 20.7 %, a2 21.4 %, cm_shift 2.64
+    mV/uA on node B). Node A carried four sensing pairs (g1's two, one each of g2 and g3), so its
+    loop crossed at twice the old frequency, near the cells' D pole. Attempt: g2 and g3 sensing
+    VCM on both pairs, which left node A to g1 alone: 1.9 / 3.3 / 1.6 % at tt / ss_cold /
+    ff_hot, but see 55 and 57.
+55. **Node A's CM sat 9.9 mV below VCM at ss_cold** (cmstep, extracted, g2 and g3 sensing VCM).
+    The tails ran 6 % under MNT, whose drain sat at its gate while theirs sat under the pair, and
+    at twice the tail current the missing current was twice as large. Node A gathers three cells'
+    errors for one cell's loop gain. Fix: MNT's drain held under MXT, a replica of one pair at
+    balance with its gate on VCM, so that MNT sees the tails' Vds, and RPD re-centred to 12.40 um
+    (the bias_dist-style headroom procedure now reads a reference held under a replica). CM at
+    rest afterwards within -1.7 .. 3.5 mV at the three corners.
+56. **The output pair's CM step overshot 21.4 % at ss_cold** (cmstep, extracted, after 55). The
+    output node carried 0.89 pF of grounded MIM and the 1 pF load a side, the smallest CM
+    capacitance of any node, so its loop crossed nearest the D pole. Fix: biquad 2's node B on
+    grounded MIMs at the same differential capacitance (wb 5.00, gb 30.40 um): 8.1 % at ss_cold.
+57. **With g1's CMFB alone on node A its CM under mismatch was twice node B's** (mc, 30 samples,
+    tt, extracted: a1 -8.4 .. 8.9 mV, a2 -10.5 .. 10.6 mV at 3 sigma, b1 -3.9 .. 4.6 mV). The pairs
+    of g2 and g3 still inject their offsets into node A while adding no loop gain, and three
+    cells' current errors meet one cell's loop. Attempt: g2 and g3 sensing one side each again
+    with biquad 2's node A on grounded MIMs (wa 5.00, ga 50.43 um): a2 stable (5.4 / 6.7 %) and
+    every pair within 1 mV of VCM at rest, but biquad 1's node A, whose MIM is nearly all
+    grounded already, overshot 20.1 % at tt and 25.4 % at ss_cold. Fix: gm_cell_in, which is g1
+    only, keeps the CMFB at half (8/2 pairs at 6 uA, MPD 7/12, MPT 1/12, RPD 14.20 um), so node
+    A's loop has one and a half times node B's gain (schematic scratch at ss_cold: 9.4 % against
+    19.2 % with full pairs). cmstep, extracted: worst overshoot 10.7 / 13.8 / 9.1 % (a1),
+    cm_shift 2.56 / 2.20 / 2.82 mV/uA, cmloop 72.1 / 69.0 / 73.9 deg at tt / ss_cold / ff_hot.
+58. **Two weak-CMFB faults printed no cm_shift figure.** Pairs and MXT at four times their
+    length in both cells: node A 10.6 mV (tt) and 16.4 mV (ff_hot) above VCM, so cmstep
+    withheld its figure; pairs and MXT at a quarter of their width in both cells: a1 12.6 mV
+    above VCM at ff_hot. The long pairs change the systematic offset from their unequal drain
+    voltages, which RPD had centred, and node A gathers it from three cells. Kept: the quarter
+    width in gm_cell only (5.19 / 4.39 / 5.75 mV/uA, every pair within 8.3 mV of VCM).
+59. **A mismatch run and two optable runs ran the machine out of memory.** signoff runs eight
+    mismatch samples at once, each near 1.8 GB, and the kernel killed one optable session
+    (ff_hot, 1.7 V), which failed as "ended before its commands did". Nothing was wrong with the
+    circuit; the run was repeated alone.
+60. **The CM_HOLD gate was built from low-Vt devices**, which the device list does not allow
+    (R36). A pfet_01v8 of 56/0.15 reads 59 to 2.4 kohm at ss_cold over VCM of 0.90 to 1.05 V with
+    its n-well at VDD, and 5.1 to 0.57 kohm with it on VCM (scratch decks of single devices).
+    Fix: MSEQP, a pfet_01v8 of 160/0.15 in n-wells of its own on VW, which follows VCM while EN
+    is high, beside an nfet_01v8 of 14/0.15 (1.04 kohm at ss_cold at 0.93 V, 0.36 kohm at its
+    1.00 V VCM). 240 um moved the trimmed code up by two, and L = 0.18 doubled the resistance.
+    Attempts at the well's tie, judged by the largest forward bias of the switch's junctions over
+    power-down and wake-up (wakeup bench, hold_junction row, at most 300 mV), on the cells before
+    the CMFB was doubled: wells straight on VCM, 779 mV at power-down at ss_cold (VCM falls in
+    30 ns, the pairs in 80 ns); VW floating in power-down, 413 mV (HOLDB's falling edge pulls VW
+    down through MSEQP's gates); VW lifted to VDD in power-down (kept), 114 mV at ss_cold but 405
+    and 385 mV at tt and ff_hot (VW's charge kicks VCM up at wake-up); PMOS and then NMOS ties to
+    the pair in power-down, 355 and 364 mV (too weak near 1 V at ss_cold); the NMOS ties with
+    HOLDB the NAND of CM_HOLD and EN, 357 mV at wake-up. On the cells with the doubled CMFB,
+    whose pairs and replica load VCM more, the kept design reads 63 / 113 / 72 mV at tt / ss_cold
+    / ff_hot. A long MWP (0.42/4, 0.42/1, 0.42/0.5) kept the junctions under 125 mV but left
+    VTUNE 2.5 to 5.8 mV off at ready at ss_cold (ready_vtune row, at most 1 mV), and was dropped.
+    Costs: 85 fF more a side a cell, the trimmed codes up by one, and 0.73 uA of power-down
+    current at ff_hot (was 0.074), through MWP from VW at VDD to VCM at VSS.
