@@ -1,16 +1,17 @@
 Design review
 =============
 
-Mentune's plan was reviewed five times: the plan itself (R1 to R9), the landed first cut (R10 to
+Mentune's plan was reviewed six times: the plan itself (R1 to R9), the landed first cut (R10 to
 R17), the revised plan (R18 to R22), the released design (R23 to R30) and the work planned from
-it (R31 to R35); R28 and R29, the cell's layout, are not built yet and stand in signoff/pending. A second reading of the plan added two cases of its own
+it (R31 to R35), and the release work (R36 to R45, of which R36 to R38 are built here); R28 and R29, the cell's layout, are not built yet and stand in signoff/pending. A second reading of the plan added two cases of its own
 (S1, S2). Each finding below was shown by a worked case or a run; the table gives its severity,
 the fix built into the design and the test or run that covers it, with that run's figure.
 
 Unless a row says otherwise, figures of R1 to R22 come from ``signoff run signoff/mentune.toml`` as run by
 ``.ci/run`` on a clean clone on 2026-12-24 (the release commit of that step), and figures of R23
-to R35 from ``signoff run signoff/mentune.toml`` on the circuits of this landing (2026-12-25),
-with both transconductor cells extracted from their layout (``parasitics = "c"``) and
+to R35 from ``signoff run signoff/mentune.toml`` on the circuits of that landing (2026-12-25), and
+figures of R36 to R38 from ``.ci/run`` on a clean clone of 81fa0fc (2026-12-25, this landing's
+circuits), with both transconductor cells extracted from their layout (``parasitics = "c"``) and
 every other block simulated from its schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
 R and C high) and ff_hot (ff, 1.9 V, 85 C, R and C low), each at that corner's own trim code.
 Crossing figures come from ``make crossings`` (section 2) and the per-block mismatch split from
@@ -40,7 +41,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
    * - R2
      - The bias chain sets the cutoff spread: sigma(IREF) of 2 to 4 % moves fc one for one.
      - high
-     - Reference pair and mirror of 300 um2 units with degenerated PMOS mirror (bias_ref), ITUNE mirror of 1024 um2 (bias_dist).
+     - Reference pair and mirror of 300 um2 units with degenerated 70.6 / 68.2 / 72.2 degOS mirror (bias_ref), ITUNE mirror of 1024 um2 (bias_dist).
      - cutoff_mismatch row: 0.56 % sigma/mean over 30 samples (limit 1.5 %). bias_mc: sigma(IREF) 0.55 % (30 samples), 0.63 % (100); sigma(ITUNE/IREF) 0.35 %.
    * - R3
      - Offset roll-up of eight cells: sqrt(8) x 2.5 mV, 7.1 mV at the output.
@@ -55,7 +56,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
    * - R5
      - Headroom at ff, 85 C, 1.7 V: sources in triode, cell gain 20 dB, 0.8 dB loss a biquad.
      - high
-     - Output PMOS at L = 4 um, replica-set source current, VCM 0.95 V.
+     - Output 70.6 / 68.2 / 72.2 degOS at L = 4 um, replica-set source current, VCM 0.95 V.
      - dc_gain row at 1.7 and 1.9 V: +0.11 to +0.35 dB; crossings at most +0.44 dB (ss_lowrc_hv). Cell DC gain 37.2 dB at ff_hot (gm_cell.toml).
    * - R6
      - The input cell's gain follows the input CM: +-50 mV gives +-1.3 dB.
@@ -85,7 +86,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
    * - R11
      - The wake-up chain is slow: VTUNE a high-impedance tap, mirror gates charged by 10 uA, node pairs parked at VDD in hold.
      - high
-     - VTUNE driver (time constant 13 to 17 ns into 6 pF), start boosts on the bias lines and on each cell's PMOS bias node, CM loops running during hold.
+     - VTUNE driver (time constant 13 to 17 ns into 6 pF), start boosts on the bias lines and on each cell's 70.6 / 68.2 / 72.2 degOS bias node, CM loops running during hold.
      - wakeup row: 1.48 us at every corner (limit 2, budget 1.6); tune_dac_dc: VTUNE within 1 mV 0.17 to 0.24 us after ITUNE settles.
    * - R12
      - The output devices make most of the noise: the row needs k = 1.24 with no margin.
@@ -100,7 +101,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
    * - R14
      - Cell DC gain 33 dB and input-CM slope leave no room for the DC gain row.
      - medium
-     - Output PMOS at L = 4 um; degeneration overdrive of 0.4 V or more; each biquad's g1 is gm_cell_in, 1.5 % stronger, which centres the DC loss.
+     - Output 70.6 / 68.2 / 72.2 degOS at L = 4 um; degeneration overdrive of 0.4 V or more; each biquad's g1 is gm_cell_in, 1.5 % stronger, which centres the DC loss.
      - Cell DC gain 38.6 / 40.0 / 37.2 dB (gm_cell.toml, extracted); dc_gain row met (R5).
    * - R15
      - Typical code 8 of 31; top codes starve the cells at ss_cold 1.9 V.
@@ -155,7 +156,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
    * - R23
      - The output sources lose their bias at ss_cold: MNY at Vds 0.122 V against Vdsat 0.102 V, the sinks at half their current, the D pole slow.
      - high
-     - Every PMOS degeneration at 0.6 of its length (a source half 1.0 kohm), so VBP sits at 0.190 V at the trimmed code and 0.158 V at code 29 (ss_cold, 1.7 V).
+     - Every 70.6 / 68.2 / 72.2 degOS degeneration at 0.6 of its length (a source half 1.0 kohm), so VBP sits at 0.190 V at the trimmed code and 0.158 V at code 29 (ss_cold, 1.7 V).
      - MNY Vds/Vdsat 1.90 at the trimmed code and 1.49 at code 29 (was 1.31 and 0.97; operating points, schematic, ss_cold). Its 4:1 ratio reads 3.79 at code 29, 5 % low (pending, source_bias_mirror_ratio). optable rows: see R24.
    * - R24
      - optable asked for a removed device and printed nothing a row reads.
@@ -208,6 +209,21 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - Each cut checked at tt and ss_cold, wakeup and cmstep at three corners.
      - doc/failures.md, 52: t_wake_us 1.47611 us at ss_cold before and after; cmstep at 2.9 us against 4.65 us: overshoot within 0.006 % and shift equal at tt, ss_cold and ff_hot.
 
+   * - R36
+     - The CM_HOLD gate is built from nfet_01v8_lvt and pfet_01v8_lvt, outside the device list; a plain gate of nfet_01v8 and pfet_01v8 reads 36 kohm at ss_cold with its n-well at VDD.
+     - high
+     - MSEQP, a pfet_01v8 of 160/0.15 in n-wells of its own on VW, which follows VCM while EN is high and VDD while it is low, beside an nfet_01v8 of 14/0.15 (1.04 kohm at ss_cold at 0.93 V by hand check); every device of the netlists that make builds and of the layout script held to the list by tests/devices.test (doc/failures.md, 60).
+     - hold row 0.00014 / 0.0029 / 0.00012 mV and new hold_junction row (largest forward bias of the switch's junctions over power-down and wake-up, at most 300 mV) 65 / 100 / 80 mV at tt / ss_cold / ff_hot; tests/devices.test failed on the low-Vt devices before the change and passes after; LVS of both cells (signoff/gm_cell.toml, SIGNOFF PASS).
+   * - R37
+     - The node pairs' CM had little margin: cm_shift 4.1 to 6.4 mV/uA against 7, 8.8 mV at the output peaks at ff_hot, 1.9 V, and 9.7 mV at 3 sigma under mismatch.
+     - high
+     - gm_cell's CMFB at twice its gm (pairs of 16/2 at 12 uA, tails of 80/2) with the tail reference held at the tails' Vds by a replica pair; gm_cell_in's CMFB at half of gm_cell's, so node A's loop has one and a half times node B's gain; biquad 2's node MIMs to VSS; MIMs recounted for the cells' added load (doc/failures.md, 54 to 57).
+     - cm_shift row tightened to 3.4 mV/uA: 2.56 / 2.22 / 2.82 mV/uA at tt / ss_cold / ff_hot (was 5.17 / 4.50 / 5.66); cm_stability 14.5 / 16.3 / 13.7 % (was 5.7 / 7.1 / 4.5); cm_loop_pm 70.6 / 68.2 / 72.2 deg; cm_mismatch rows tightened to +-7.5 mV: 3 sigma bounds over 30 samples at tt a1 -4.9..5.3, b1 -5.7..5.9, a2 -6.0..7.1, out -6.1..7.1 mV; swing_cm 3.8 / 5.3 mV at ss_cold and 3.6 / 4.2 mV at ff_hot, 1.7 / 1.9 V, at the trimmed code and code 29 (was 3.8 / 4.2 and 6.9 / 8.8). make mc-cm (ss_cold, ff_hot) is built and not yet run (signoff/pending).
+   * - R38
+     - The CMFB-removed fault is caught only because cmstep prints no figure.
+     - medium
+     - A second fault, gm_cell's CMFB pairs and their replica drawn with 2 um fingers instead of 8, which halves the pairs' gm and keeps D balanced; two other candidates left node A over 10 mV from VCM (doc/failures.md, 58).
+     - Scratch cmstep on the patched copy (extracted): cm_shift 5.19 / 4.39 / 5.75 mV/uA at tt / ss_cold / ff_hot, every node pair within 8.3 mV of VCM, so the figure is printed and above 3.4; faults check of the CI run: cm_shift 4.39 to 5.74 mV/uA over the three corners, all three above the row, so the fault is caught with a printed figure; the CMFB-removed fault still fails the row with no figure, and 6 of 6 faults are caught.
 2. Crossings
 ------------
 

@@ -38,7 +38,7 @@ its figures, in `signoff/pending`.
 ## Results
 
 The table gives every row of `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean
-clone of this release on 2026-12-24. Each figure is marked by its source. **Extracted** means the
+clone of 81fa0fc on 2026-12-25 (the circuits of this landing). Each figure is marked by its source. **Extracted** means the
 transistor filter with both transconductor cells (gm_cell, gm_cell_in) extracted from their
 layout (Magic, capacitance) and bias_ref, bias_dist and tune_dac from their schematics with
 estimated wire loads. **Model** is the Verilog-A model, and **logic** the sequencer. Each corner
@@ -48,35 +48,36 @@ code 16. Noise is from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| cutoff (MHz) | 9.8 .. 10.2 | 10.074 | 9.911 | 10.070 | extracted | met |
-| cutoff mismatch, sigma/mean | <= 1.5 % | 0.78 % | | | extracted | met |
-| output offset, sigma (mV) | <= 8 | 4.55 | | | extracted | met |
-| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -65.8 | -63.2 | -67.1 | extracted | met (stretch met) |
-| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 248 | 213 | 291 | extracted | met |
+| cutoff (MHz) | 9.8 .. 10.2 | 10.045 | 9.907 | 10.001 | extracted | met |
+| cutoff mismatch, sigma/mean | <= 1.5 % | 0.74 % | | | extracted | met |
+| output offset, sigma (mV) | <= 8 | 4.41 | | | extracted | met |
+| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -66.0 | -63.0 | -67.4 | extracted | met (stretch met) |
+| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 249 | 212 | 292 | extracted | met |
 | wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | extracted, logic | met |
-| power (mW) | <= 12 at tt | 8.59 | | | extracted | met |
-| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.074 | extracted | met (stretch) |
-| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.11 | | | extracted, logic | met |
-| function: 40 MHz rejection (dB) | >= 40 | 48.3 | 48.6 | 48.4 | extracted, logic | met |
-| CM step overshoot, worst node pair (%) | <= 20 | 5.7 | 7.1 | 4.5 | extracted | met |
+| power (mW) | <= 12 at tt | 9.06 | | | extracted | met |
+| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.73 | extracted | met (stretch) |
+| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.10 | | | extracted, logic | met |
+| function: 40 MHz rejection (dB) | >= 40 | 48.5 | 48.6 | 48.8 | extracted, logic | met |
+| CM step overshoot, worst node pair (%) | <= 20 | 14.5 | 16.3 | 13.7 | extracted | met |
 | reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | schematic | met |
-| model cutoff against the transistors | <= 3 % | 0.54 % | 0.36 % | 0.64 % | model, extracted | met |
+| model cutoff against the transistors | <= 3 % | 0.64 % | 0.23 % | 0.83 % | model, extracted | met |
 | sequencer testbench failures, reset-test unknowns | 0, 0 | 0, 0 | | | logic | met |
 | sequencer setup and hold slack, slow and fast, 5 % derate (ns) | >= 0 | 4.39, 0.16 | | | logic (routed) | met |
 | sequencer routing violations | 0 | 0 | | | logic (routed) | met |
 | trim code (project row) | 2 .. 29 | 17 | 21 | 10 | extracted | met |
-| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.35 | +0.13 | extracted | met |
-| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.17 | 0.04 | 0.26 | extracted | met |
-| model Butterworth deviation (dB; project row) | <= 0.5 | 0.28 | 0.17 | 0.36 | model | met |
-| CM shift, worst node pair (mV/uA; project row) | <= 7 | 5.17 | 4.50 | 5.66 | extracted | met |
-| VTUNE overshoot after a tuning-current step (%; project row) | <= 20 | 3.5 | 0.003 | 10.0 | extracted | met |
-| CM loop phase margin, worst node pair (deg; project row) | >= 50 | 78.7 | 77.7 | 77.7 | extracted | met |
-| node-pair CM under mismatch, 3 sigma bounds (mV; project rows, a1 / b1 / a2 / out) | -10 .. 10 | -5.5..8.6 / -7.2..9.1 / -5.2..7.2 / -7.9..9.7 | | | extracted | met |
-| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.001 | 0.007 | 0.007 | extracted, logic | met |
-| VTUNE error at ready (mV; project row) | <= 1 | 0.002 | 0.008 | 0.001 | extracted, logic | met |
-| hold: node pairs released 100 mV apart, after 20 ns (mV; project row) | <= 1 | 0.0001 | 0.0002 | 0.0001 | extracted | met |
+| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.36 | +0.12 | extracted | met |
+| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.19 | 0.02 | 0.32 | extracted | met |
+| model Butterworth deviation (dB; project row) | <= 0.5 | 0.34 | 0.20 | 0.47 | model | met |
+| CM shift, worst node pair (mV/uA; project row) | <= 3.4 | 2.56 | 2.22 | 2.82 | extracted | met |
+| VTUNE overshoot after a tuning-current step (%; project row) | <= 20 | 2.9 | 0.02 | 9.5 | extracted | met |
+| CM loop phase margin, worst node pair (deg; project row) | >= 50 | 70.6 | 68.2 | 72.2 | extracted | met |
+| node-pair CM under mismatch, 3 sigma bounds (mV; project rows, a1 / b1 / a2 / out) | -7.5 .. 7.5 | -4.9..5.3 / -5.7..5.9 / -6.0..7.1 / -6.1..7.1 | | | extracted | met |
+| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.001 | 0.088 | 0.008 | extracted, logic | met |
+| VTUNE error at ready (mV; project row) | <= 1 | 0.001 | 0.083 | 0.003 | extracted, logic | met |
+| hold: node pairs released 100 mV apart, after 20 ns (mV; project row) | <= 1 | 0.0001 | 0.0029 | 0.0001 | extracted | met |
+| hold switch's junctions, largest forward bias over power-down and wake-up (mV; project row) | <= 300 | 65 | 100 | 80 | extracted, logic | met |
 | current-source headroom, min Vds/Vdsat (project row, 1.7 and 1.9 V) | >= 1.4 | | 1.39 (1.7 V), 2.70 (1.9 V) | 0.86 (1.7 V), 1.65 (1.9 V) | extracted | open (pending) |
-| node-pair CM at the trimmed code and code 29, at rest and at the output peaks (mV; project row) | <= 10 | | 3.8 (1.7 V), 4.2 (1.9 V) | 6.9 (1.7 V), 8.8 (1.9 V) | extracted | met |
+| node-pair CM at the trimmed code and code 29, at rest and at the output peaks (mV; project row) | <= 10 | | 3.8 (1.7 V), 5.3 (1.9 V) | 3.6 (1.7 V), 4.2 (1.9 V) | extracted | met |
 
 The drawn cell has its own configuration, `signoff/gm_cell.toml` (kind analog): Magic and KLayout
 DRC with zero errors, a netgen LVS match for gm_cell and gm_cell_in, and the cell's DC gain,
@@ -89,7 +90,8 @@ Planted faults, each a patch applied to a copy, are caught as follows:
 |---|---|---|
 | the reference's start-up device tied off | circuit | bias_startup |
 | biquad2 given biquad1's capacitors | circuit | butterworth |
-| the CMFB pairs' D-side devices left out of gm_cell | circuit | cm_shift (no figure: every node pair 320 to 430 mV below VCM at ff_hot) |
+| the CMFB pairs' D-side devices left out of gm_cell and gm_cell_in | circuit | cm_shift (no figure: every node pair far below VCM) |
+| gm_cell's CMFB pairs drawn with 2 um fingers instead of 8 | circuit | cm_shift (with a printed figure, about 4.4 to 5.8 mV/uA) |
 | biquad1's node-B MIM side with its digits transposed | circuit, moves a model figure | model_butterworth |
 | the D diode's source stripe on D's own track | layout | LVS |
 | the enable synchroniser bypassed | logic | seq_bench (the testbench's failures) |
@@ -97,8 +99,8 @@ Planted faults, each a patch applied to a copy, are caught as follows:
 `signoff run --release` was not tried on this landing. The source headroom row is missed at 1.7 V
 and stands in the pending list with design budgets and the cell's layout redraw, and the
 crossings have not been rerun on these circuits, so the macro is not released. The last release
-try (2026-12-24, on the previous circuits) ended in SIGNOFF PASS on `signoff/gm_cell.toml` and
-SIGNOFF FAIL on `signoff/mentune.toml`, on the CM step overshoot at ss_cold, which is now met.
+try (2026-12-24, on earlier circuits) ended in SIGNOFF PASS on `signoff/gm_cell.toml` and SIGNOFF
+FAIL on `signoff/mentune.toml`, on the CM step overshoot at ss_cold, which has been met since.
 
 The data sheet, `doc/datasheet.md`, gives every figure with its run, the tuning code against
 cutoff, the wake-up timing, the mismatch split, the model and the layout.

@@ -88,8 +88,8 @@ Each corner runs at its own trimmed code.
 ## 4. Electrical characteristics
 
 The table gives every row of the sign-off at the three corners, each at its own trimmed code.
-The figures come from `signoff run signoff/mentune.toml` on the circuits and benches of this
-landing (2026-12-25). The source column tells how each figure was made. E is the transistor
+The figures come from `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean clone of
+81fa0fc (2026-12-25), the circuits and benches of this landing. The source column tells how each figure was made. E is the transistor
 filter with both transconductor cells extracted from their layout (Magic, capacitance) and the
 bias blocks simulated from their schematics. M is the Verilog-A model of section 9, and L is the
 sequencer's logic. Noise is from .noise, so it is the noise of the filter with static bias.
@@ -97,37 +97,42 @@ sequencer's logic. Noise is from .noise, so it is the noise of the filter with s
 | parameter | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
 | trimmed code | 17 | 21 | 10 | 2 to 29 | E |
-| cutoff frequency (MHz) | 10.074 | 9.911 | 10.070 | 9.8 to 10.2 | E |
-| DC gain at 1.7 and 1.9 V, input CM at VCM and VCM +-20 mV, worst (dB) | +0.22 | +0.35 | +0.13 | -0.5 to +0.5 | E |
-| deviation from the ideal Butterworth, 100 kHz to 10 MHz (dB) | 0.168 | 0.044 | 0.259 | 0.5 | E |
-| 1 MHz gain after a sequenced wake-up (dB) | +0.11 | +0.12 | +0.07 | -1 to +1 at tt | E |
-| 40 MHz rejection against 1 MHz (dB) | 48.3 | 48.6 | 48.4 | 40 | E |
-| IM3, two tones of 50 mV differential peak at 4 and 4.5 MHz (dBc) | -65.8 | -63.2 | -67.1 | -40 (stretch -50) | E |
-| output noise, 100 kHz to 10 MHz (uVrms) | 248.4 | 212.5 | 291.3 | 350 | E |
-| power, active (mW) | 8.59 | 7.91 | 9.57 | 12 at tt | E |
-| power-down current (uA) | 0.027 | 0.027 | 0.074 | 3 at ff_hot (stretch) | E |
+| cutoff frequency (MHz) | 10.045 | 9.907 | 10.001 | 9.8 to 10.2 | E |
+| DC gain at 1.7 and 1.9 V, input CM at VCM and VCM +-20 mV, worst (dB) | +0.22 | +0.36 | +0.12 | -0.5 to +0.5 | E |
+| deviation from the ideal Butterworth, 100 kHz to 10 MHz (dB) | 0.185 | 0.019 | 0.317 | 0.5 | E |
+| 1 MHz gain after a sequenced wake-up (dB) | +0.10 | +0.13 | +0.06 | -1 to +1 at tt | E |
+| 40 MHz rejection against 1 MHz (dB) | 48.5 | 48.6 | 48.8 | 40 | E |
+| IM3, two tones of 50 mV differential peak at 4 and 4.5 MHz (dBc) | -66.0 | -63.0 | -67.4 | -40 (stretch -50) | E |
+| output noise, 100 kHz to 10 MHz (uVrms) | 248.5 | 212.4 | 291.9 | 350 | E |
+| power, active (mW) | 9.06 | 8.35 | 10.08 | 12 at tt | E |
+| power-down current (uA) | 0.037 | 0.032 | 0.728 | 3 at ff_hot (stretch) | E |
 | wake-up, enable to output CM within 10 mV and ready (us) | 1.48 | 1.48 | 1.48 | 2 | E, L |
-| output CM error at ready, worst node pair (mV) | 0.001 | 0.007 | 0.007 | 10 | E |
-| VTUNE error at ready (mV) | 0.002 | 0.008 | 0.001 | 1 | E |
-| CM overshoot after a CM current step, worst node pair (%) | 5.7 | 7.1 | 4.5 | 20 | E |
-| CM shift per uA of CM current, worst node pair (mV/uA) | 5.17 | 4.50 | 5.66 | 7 | E |
-| VTUNE overshoot after a step of the tuning current (%) | 3.5 | 0.003 | 10.0 | 20 | E |
-| phase margin of the CM loops, worst node pair (deg) | 78.7 | 77.7 | 77.7 | 50 | E |
-| node pairs released 100 mV apart with CM_HOLD high, after 20 ns (mV) | 0.0001 | 0.0002 | 0.0001 | 1 | E |
+| output CM error at ready, worst node pair (mV) | 0.001 | 0.088 | 0.008 | 10 | E |
+| VTUNE error at ready (mV) | 0.001 | 0.083 | 0.003 | 1 | E |
+| CM overshoot after a CM current step, worst node pair (%) | 14.5 | 16.3 | 13.7 | 20 | E |
+| CM shift per uA of CM current, worst node pair (mV/uA) | 2.56 | 2.22 | 2.82 | 3.4 | E |
+| VTUNE overshoot after a step of the tuning current (%) | 2.9 | 0.02 | 9.5 | 20 | E |
+| phase margin of the CM loops, worst node pair (deg) | 70.6 | 68.2 | 72.2 | 50 | E |
+| node pairs released 100 mV apart with CM_HOLD high, after 20 ns (mV) | 0.0001 | 0.0029 | 0.0001 | 1 | E |
+| largest forward bias of the hold switch's junctions, power-down and wake-up (mV) | 65 | 100 | 80 | 300 | E, L |
 | smallest Vds/Vdsat of the current sources, at 1.7 and 1.9 V | | 1.39, 2.70 | 0.86, 1.65 | 1.4 | E |
-| node-pair CM at the trimmed code and code 29, at rest and at the output peaks, 1.7 and 1.9 V (mV) | | 3.8, 4.2 | 6.9, 8.8 | 10 | E |
+| node-pair CM at the trimmed code and code 29, at rest and at the output peaks, 1.7 and 1.9 V (mV) | | 3.8, 5.3 | 3.6, 4.2 | 10 | E |
 | reference start-up after a supply ramp or power-down release (us) | 0.39 | 0.45 | 0.48 | 1 | E |
-| model cutoff against the transistors (%) | -0.54 | -0.36 | -0.64 | 3 (absolute) | M, E |
-| model deviation from the ideal Butterworth (dB) | 0.275 | 0.173 | 0.364 | 0.5 | M |
+| model cutoff against the transistors (%) | 0.64 | 0.23 | 0.83 | 3 (absolute) | M, E |
+| model deviation from the ideal Butterworth (dB) | 0.343 | 0.195 | 0.472 | 0.5 | M |
 
-The current sources' headroom misses its row at 1.7 V, and section 12 lists it as open. The
+The CM loops were strengthened on this landing: gm_cell's CMFB pairs run at twice their gm, and
+gm_cell_in's at half of gm_cell's, so every node pair's CM moves half as far per uA as before
+(5.17, 4.50 and 5.66 mV/uA before at tt, ss_cold and ff_hot) at the cost of a larger CM step
+overshoot (5.7, 7.1 and 4.5 % before). The current sources' headroom misses its row at 1.7 V,
+and section 12 lists it as open. The
 mismatch rows run 30 fixed-seed samples at tt at the typical code 16.
 
 | parameter | value | limit | source |
 |---|---|---|---|
-| cutoff spread, sigma/mean | 0.78 % | 1.5 % | E |
-| output offset, sigma, untrimmed | 4.55 mV | 8 mV | E |
-| CM of each node pair against VCM, mean +- 3 sigma, a1 / b1 / a2 / out (mV) | -5.5..8.6 / -7.2..9.1 / -5.2..7.2 / -7.9..9.7 | +-10 | E |
+| cutoff spread, sigma/mean | 0.74 % | 1.5 % | E |
+| output offset, sigma, untrimmed | 4.41 mV | 8 mV | E |
+| CM of each node pair against VCM, mean +- 3 sigma, a1 / b1 / a2 / out (mV) | -4.9..5.3 / -5.7..5.9 / -6.0..7.1 / -6.1..7.1 | +-7.5 | E |
 
 The drawn cell has its own sign-off (`signoff/gm_cell.toml`). Its DC gain, extracted, with its
 outputs open but for 1 pF a side, is 38.3, 39.6 and 36.9 dB at tt, ss_cold and ff_hot (limit
@@ -176,8 +181,8 @@ The timing below holds at every sign-off corner.
 | bias_en high | 2 to 3 clock cycles (synchroniser) |
 | cm_hold low | bias_en plus 16 cycles |
 | ready high | cm_hold low plus 11 cycles, 1.48 us in the wakeup bench |
-| output CM within 10 mV of final at ready | 0.006 mV worst (ss_cold) |
-| VTUNE within 1 mV of final at ready | 0.015 mV worst (ss_cold) |
+| output CM within 10 mV of final at ready | 0.088 mV worst (ss_cold) |
+| VTUNE within 1 mV of final at ready | 0.083 mV worst (ss_cold) |
 
 ![Wake-up at tt](wakeup.png)
 
@@ -187,7 +192,9 @@ sign-off run): output CM, VTUNE, VCM and the sequencer's outputs.*
 ## 7. Power-down
 
 With BIAS_EN low every current is off, the tuning string and the VCM generator are cut and no
-gate floats. The macro then draws 0.027 uA at tt and 0.074 uA at ff_hot. A power-down of any
+gate floats. The macro then draws 0.037 uA at tt and 0.728 uA at ff_hot, most of it at ff_hot
+through the eight hold switches' well ties (MWP), which leak from their n-wells, held at VDD in
+power-down, into VCM, which is then at VSS. A power-down of any
 length is followed by the full wake-up of section 6, and the reference starts within 0.48 us at
 every corner.
 
@@ -268,8 +275,8 @@ gm_cell and gm_cell_in are drawn by a short Magic script (`layout/gm_cell.tcl`, 
 into build/layout). The input pair is interdigitated ABBA in pairs of fingers with dummies, and
 the degeneration units sit in one row on VTUNE with dummies at both ends. The CMFF replicas and
 the CMFB pairs are mirrored about the cell's axis, the output sources are matched halves, and
-guard rings and taps surround the devices. Ports are labelled on metal. Each cell measures
-268.4 x 205.7 um (0.055 mm2). Both cells are clean in Magic and KLayout DRC and match their
+guard rings and taps surround the devices. Ports are labelled on metal. gm_cell measures 296.9 x
+194.4 um (0.058 mm2) and gm_cell_in 287.8 x 197.1 um. Both cells are clean in Magic and KLayout DRC and match their
 schematics in netgen LVS (`signoff run signoff/gm_cell.toml`).
 
 ![gm_cell layout](gm_cell_layout.png)
@@ -297,26 +304,27 @@ Icarus testbench and reset test find no failure and no unknown output (seq_tb, s
 
 ## 12. What was run, and what is open
 
-The figures of sections 4, 6, 7 and 11 come from one run of `signoff run` on each configuration
-on the circuits and benches of this landing (2026-12-25). Sections 5 and 9 (`make
-model-records`) and section 8 (`make mc300`) were run on 2026-12-24 on the previous circuits,
-before the CM loops, the sources' degeneration, the hold switch, the MIM split and the bias
-blocks changed, and have not been rerun. `signoff run --release` was not tried on this landing,
-and the crossings of the supply, temperature and process ranges (`make crossings`,
-`doc/design_review.rst`, section 2) were run on an earlier state of the cell. Noise is from
-.noise only, with the bias static.
+The figures of sections 4, 6, 7 and 10 come from `.ci/run` on a clean clone of 81fa0fc
+(2026-12-25), the circuits and benches of this landing. Sections 5 and 9 (`make model-records`)
+and section 8 (`make mc300`) were run on 2026-12-24 on earlier circuits and have not been rerun,
+and neither have the figures' plots, which show those earlier circuits. `make mc-cm`, the node
+pairs' CM under mismatch at ss_cold and ff_hot, is built but was not run on this landing.
+`signoff run --release` was not tried on this landing, and the crossings of the supply,
+temperature and process ranges (`make crossings`, `doc/design_review.rst`, section 2) were run on
+an earlier state of the cell. Noise is from .noise only, with the bias static.
 
 These items stay open in `signoff/pending`.
 
 | item | state |
 |---|---|
 | current-source headroom | 0.86 at ff_hot, 1.7 V (the ITUNE mirror at code 29) and 1.39 at ss_cold, 1.7 V (MNY) against 1.4 |
-| mirror ratios | MNY 3.82 for 4, CMFB tails 0.939 for 1, sources 1.209 for 1.25 at ss_cold, 1.7 V, against a 3 % budget |
+| mirror ratios | MNY 3.82 for 4 and the sources 1.209 for 1.25 at ss_cold, 1.7 V, against a 3 % budget |
 | output devices' share of the noise | 61 % of the noise power at tt against a budget of a third (the noise row is met) |
 | reference start-up budget | 0.48 us against 0.3 us (the row, 1 us, is met) |
 | bias settling budget | IB within 1 % at 0.655 us against 0.4 us at ss_cold (the wake-up row is met) |
 | sigma of IREF | 0.63 % against 0.6 % |
 | tuning step | about 2.4 % a code against 2.7 % |
-| the cell's layout | drawn at 54,133 um2 by a channel router; the compact, matched redraw is not done |
+| the cell's layout | drawn at 57,720 um2 by a channel router; the compact, matched redraw is not done |
 | crossings | run before this landing's changes |
-| CI time | .ci/run on a clean clone of d87599a took 57 min 54 s on 8 cores (324 CPU-minutes; spec rows 2388 s, faults 1045 s) against 20 minutes and 100 CPU-minutes |
+| node-pair CM under mismatch at ss_cold and ff_hot | make mc-cm not run on this landing |
+| CI time | .ci/run on a clean clone of 81fa0fc took 68 min 18 s on 8 cores (spec rows 2935 s, faults 1114 s) against 20 minutes |
