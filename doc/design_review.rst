@@ -218,7 +218,7 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - The node pairs' CM had little margin: cm_shift 4.1 to 6.4 mV/uA against 7, 8.8 mV at the output peaks at ff_hot, 1.9 V, and 9.7 mV at 3 sigma under mismatch.
      - high
      - gm_cell's CMFB at twice its gm (pairs of 16/2 at 12 uA, tails of 80/2) with the tail reference held at the tails' Vds by a replica pair; gm_cell_in's CMFB at half of gm_cell's, so node A's loop has one and a half times node B's gain; biquad 2's node MIMs to VSS; MIMs recounted for the cells' added load (doc/failures.md, 54 to 57).
-     - cm_shift row tightened to 3.4 mV/uA: 2.56 / 2.22 / 2.82 mV/uA at tt / ss_cold / ff_hot (was 5.17 / 4.50 / 5.66); cm_stability 14.5 / 16.3 / 13.7 % (was 5.7 / 7.1 / 4.5); cm_loop_pm 70.6 / 68.2 / 72.2 deg; cm_mismatch rows tightened to +-7.5 mV: 3 sigma bounds over 30 samples at tt a1 -4.9..5.3, b1 -5.7..5.9, a2 -6.0..7.1, out -6.1..7.1 mV; swing_cm 3.8 / 5.3 mV at ss_cold and 3.6 / 4.2 mV at ff_hot, 1.7 / 1.9 V, at the trimmed code and code 29 (was 3.8 / 4.2 and 6.9 / 8.8). make mc-cm (ss_cold, ff_hot) is built and not yet run (signoff/pending).
+     - cm_shift row tightened to 3.4 mV/uA: 2.56 / 2.22 / 2.82 mV/uA at tt / ss_cold / ff_hot (was 5.17 / 4.50 / 5.66); cm_stability 14.5 / 16.3 / 13.7 % (was 5.7 / 7.1 / 4.5); cm_loop_pm 70.6 / 68.2 / 72.2 deg; cm_mismatch rows tightened to +-7.5 mV: 3 sigma bounds over 30 samples at tt a1 -4.9..5.3, b1 -5.7..5.9, a2 -6.0..7.1, out -6.1..7.1 mV; swing_cm 3.8 / 5.3 mV at ss_cold and 3.6 / 4.2 mV at ff_hot, 1.7 / 1.9 V, at the trimmed code and code 29 (was 3.8 / 4.2 and 6.9 / 8.8). make mc-cm, 3 sigma bounds at ss_cold a1 -6.0..3.7, b1 -6.0..4.9, a2 -7.0..5.4, out -6.3..6.1 mV; at ff_hot (at the untrimmed code 16, with the CM at rest near +2.8 mV) a1 -2.7..8.1, b1 -4.9..7.3, a2 -3.9..9.9, out -5.4..8.7 mV, beyond +-7.5 (signoff/pending).
    * - R38
      - The CMFB-removed fault is caught only because cmstep prints no figure.
      - medium

@@ -216,6 +216,20 @@ The split over 300 samples at tt (make mc300, 2026-12-24) is as follows.
 
 The 30-sample rows of section 4 read 0.56 % and 4.08 mV, within the sampling error of these.
 
+The node pairs' CM under mismatch is also run at the slow-cold and fast-hot corners outside the
+sign-off (`make mc-cm`, 30 fixed-seed samples, at the typical code 16, which leaves those corners'
+cutoff off 10 MHz). The table gives mean +- 3 sigma against VCM, with the offset and cutoff spread
+of the same samples.
+
+| corner | a1 (mV) | b1 (mV) | a2 (mV) | out (mV) | offset sigma | cutoff spread |
+|---|---|---|---|---|---|---|
+| tt (sign-off rows) | -4.9..5.3 | -5.7..5.9 | -6.0..7.1 | -6.1..7.1 | 4.41 mV | 0.74 % |
+| ss_cold | -6.0..3.7 | -6.0..4.9 | -7.0..5.4 | -6.3..6.1 | 4.59 mV | 1.10 % |
+| ff_hot | -2.7..8.1 | -4.9..7.3 | -3.9..9.9 | -5.4..8.7 | 4.43 mV | 0.55 % |
+
+At ff_hot the bounds reach 9.9 mV, beyond the +-7.5 mV that the tt rows hold, because the node
+pairs already sit near +2.8 mV at rest there (section 4 runs at the trimmed code 10; these at 16).
+
 ## 9. The model
 
 `model/mentune.va` is a Verilog-A model of the filter, compiled by OpenVAF (`make model` writes
@@ -307,8 +321,8 @@ Icarus testbench and reset test find no failure and no unknown output (seq_tb, s
 The figures of sections 4, 6, 7 and 10 come from `.ci/run` on a clean clone of 81fa0fc
 (2026-12-25), the circuits and benches of this landing. Sections 5 and 9 (`make model-records`)
 and section 8 (`make mc300`) were run on 2026-12-24 on earlier circuits and have not been rerun,
-and neither have the figures' plots, which show those earlier circuits. `make mc-cm`, the node
-pairs' CM under mismatch at ss_cold and ff_hot, is built but was not run on this landing.
+and neither have the figures' plots, which show those earlier circuits. `make mc-cm` (section 8)
+ran on this landing's circuits.
 `signoff run --release` was not tried on this landing, and the crossings of the supply,
 temperature and process ranges (`make crossings`, `doc/design_review.rst`, section 2) were run on
 an earlier state of the cell. Noise is from .noise only, with the bias static.
@@ -326,5 +340,4 @@ These items stay open in `signoff/pending`.
 | tuning step | about 2.4 % a code against 2.7 % |
 | the cell's layout | drawn at 57,720 um2 by a channel router; the compact, matched redraw is not done |
 | crossings | run before this landing's changes |
-| node-pair CM under mismatch at ss_cold and ff_hot | make mc-cm not run on this landing |
 | CI time | .ci/run on a clean clone of 81fa0fc took 68 min 18 s on 8 cores (spec rows 2935 s, faults 1114 s) against 20 minutes |
