@@ -88,7 +88,7 @@ flow:
 # Each block's shortest bench at the crossings of the specification's ranges (tools/crossings.toml),
 # one run a corner and bench; a failing run is recorded, not fatal. The design review quotes
 # build/crossings/summary.txt. Not part of `make test`; `make -j4 crossings` runs four at once.
-CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_lowrc_lv ss_lowrc_hv ff_highrc_lv ff_highrc_hv
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_lowrc_lv ss_lowrc_hv ff_highrc_lv ff_highrc_hv ff_cold_lowrc_hv
 CROSS_BENCHES := startup tune_dac_dc trim wakeup
 CROSS_RUNS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c)--$(b).txt))
 crossings: $(CROSS_RUNS)
