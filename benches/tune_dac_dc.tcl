@@ -13,7 +13,7 @@ set dir    $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 set vcm    0.95
-array set itune_of {tt 10e-6 ss_cold 6e-6 ff_hot 16e-6}
+array set itune_of {tt 10e-6 ss_cold 6e-6 ff_hot 16e-6 ss_hot 9.7e-6}
 if {[info exists env(TUNE_DAC_ITUNE)]} {
     set itune $env(TUNE_DAC_ITUNE)
 } elseif {[info exists env(SIGNOFF_ITUNE)]} {

@@ -36,6 +36,10 @@ set row    -1
 set cursor 0.0
 set gap    0.8
 
+# degeneration unit, as gen_gm_cell.tcl draws it
+set unit_w 1.85
+set unit_l 3
+
 proc row {} {
     global rows row cursor
     incr row
@@ -262,8 +266,8 @@ proc placement {} {
     }
     lappend stripes VSS
     lappend gates VSS
-    mos MD    n [core 1.7] 3 $stripes $gates
-    mos MDR   n [core 1.7] 3 {SR VSS} VTUNE
+    mos MD    n [core $::unit_w] $::unit_l $stripes $gates
+    mos MDR   n [core $::unit_w] $::unit_l {SR VSS} VTUNE
 
     # input pair ABBA in pairs of fingers, with dummies; CMFF replicas mirrored at both ends
     row
@@ -301,10 +305,10 @@ proc placement {} {
     mos MIB   n 1 2 {VSS IB VSS IB VSS IB} IB
     set stripes {VSS}
     for {set i 0} {$i < 4} {incr i} {lappend stripes X VSS}
-    mos MNX   n 4 4 $stripes X
+    mos MNX   n 8 4 $stripes X
     set stripes {VSS}
     for {set i 0} {$i < 16} {incr i} {lappend stripes VBP VSS}
-    mos MNY   n 4 4 $stripes X
+    mos MNY   n 8 4 $stripes X
     mos MNS   n 1.5 2 {Y VSS} IB
     mos MNI   n 0.5 0.15 {Z VSS} Y
     mos MBST  n 2 0.5 {VBP VSS} Z

@@ -3,7 +3,7 @@
 * ==================================================================================================
 
 * trim code of the typical corner
-.param mentune_tt_code = 16
+.param mentune_tt_code = 15
 
 * MIM sides (um) fitted with the extracted cells to Q1 = 0.541, Q2 = 1.307 and f0 = 10 MHz; the
 * grounded sides (ga, gb) take over part of each node's floating MIM at the same differential value

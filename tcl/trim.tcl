@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval ::trim {
     variable target 10e6
-    variable start  16
-    variable step   0.024
+    variable start  15
+    variable step   0.026
     variable cache
 }
 
@@ -76,7 +76,7 @@ proc ::trim::fc {code} {
 }
 
 # The search: returns {code fc}. It starts at the typical code, jumps by the code count that the
-# measured cutoff asks for (steps of about 2.4 % in g), then walks one code at a time until two
+# measured cutoff asks for (steps of about 2.6 % in g), then walks one code at a time until two
 # neighbouring codes bracket the target; the nearer in log frequency wins. A corner usually
 # needs three or four AC runs, where a bisection over 0..31 needed seven or eight.
 proc ::trim::search {} {

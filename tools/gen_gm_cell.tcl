@@ -14,13 +14,14 @@ set core_scale  [expr {$argc > 1 ? [lindex $argv 1] : 1.0}]
 # keep their sizes in the placement below.
 
 # input pair and degeneration
-# M1P and M1N carry 124 uA at the typical VTUNE (tt). L=2 and 128 um2 of gate hold the offset
-# down. Eight triode units a side give g = 337 uS at 0.55 V of overdrive (tt), with L=3 for
-# flicker noise.
+# M1P and M1N carry 131 uA at the typical VTUNE (tt). L=2 and 128 um2 of gate hold the offset
+# down. Eight triode units a side give g = 570 uS at 0.53 V of overdrive (tt, code 15), with L=3
+# for flicker noise. W=1.85 rather than 1.7 lowers the VTUNE that ss devices need at 85 C, so they
+# reach 10 MHz at 1.7 V while the ITUNE source in bias_dist still has 0.15 V.
 set input_w          64
 set input_l          2
 set input_nf         8
-set unit_w           1.7
+set unit_w           1.85
 set unit_l           3
 set units            8
 
@@ -88,15 +89,16 @@ set bias_r_l         20.40
 # MRB is one side at 1/8 with its input at VCM, so VBP follows the main current over codes and
 # corners. MNM adds 0.1 IB as margin. MPA runs in weak inversion, so VA leaves the replica its
 # headroom at ss_cold. MNY is 4:1 of MNX into the bias diode, wide and at L=4 because VBP is near
-# 0.16 V at ss_cold.
+# 0.14 V at ss_cold, code 29. Its fingers are 8/4, since at 4/4 it read 1.23 Vdsat there once the
+# wider degeneration units raised the top codes' current.
 set replica_w        8
 set margin_w         0.5
 set load_w           40
 set load_l           2
 set load_nf          4
-set mirror_w         32
+set mirror_w         64
 set mirror_nf        8
-set mirror_out_w     128
+set mirror_out_w     256
 set mirror_out_nf    32
 set mirror_l         4
 set ib_w             5
@@ -419,7 +421,7 @@ sch::mos pfet MPA VA VA VDDA VDD $load_w $load_l $load_nf \
 sch::mos pfet MPA2 X VA VDDA VDD $load_w $load_l $load_nf "copy of MPA"
 sch::mos nfet MNX X X VSS VSS $mirror_w $mirror_l $mirror_nf "NMOS diode of the replica current"
 sch::mos nfet MNY VBP X VSS VSS $mirror_out_w $mirror_l $mirror_out_nf \
-  "4:1 of MNX into the bias diode; wide and L=4, since VBP is near 0.16 V at ss_cold"
+  "4:1 of MNX into the bias diode; fingers of 8/4, since VBP is near 0.14 V at ss_cold, code 29"
 sch::mos nfet MIB IB IB VSS VSS $ib_w $ib_l $ib_nf "IB input diode"
 
 # ==================================================================================================

@@ -15,10 +15,10 @@ set output_file [expr {$argc > 0 ? [lindex $argv 0] : [file join $here .. xschem
 set cell_in_w      64
 set cell_in_l      2
 set cell_in_nf     8
-set cell_unit_w    1.7
+set cell_unit_w    1.85
 set cell_unit_l    3
 set cell_units     8
-set cell_i_side    123.5e-6
+set cell_i_side    131.4e-6
 set replica_units  4
 set itune_tt       10e-6
 
@@ -47,18 +47,20 @@ proc length_of {r} {
   format %.2f [expr {($r - $::rhead) / $::rsq - 0.247}]
 }
 
-# Overdrive ov_k = ov_0 x ratio^k at ITUNE = 10 uA, tt: 2.73 % a code in overdrive, which the
-# cell's input gm compresses to about 2.4 % in g. gm_cell gives 337 uS at 0.549 V of overdrive at
-# tt, so 0.36 V at code 0 puts the typical code near 15.7.
-set ov_first  0.36
-set ov_last   0.83
+# Overdrive ov_k = ov_0 x ratio^k at ITUNE = 10 uA, tt: 3.0 % a code in overdrive, which the
+# cell's input gm compresses to about 2.6 % in g. The span reaches from ff devices at -40 C and
+# 1.9 V with R and C low, which trim at code 3, to ss devices at 85 C and 1.7 V with R and C high,
+# which trim at code 28 with the ITUNE node 0.15 V under VDD. Code 29's overdrive is held where it
+# was at 2.73 % a code, because its tap already sits within 60 mV of VDD at ff_hot and 1.7 V.
+set ov_first  0.3354
+set ov_last   0.8406
 set ratio     [expr {pow($ov_last / $ov_first, 1.0 / 31)}]
 
 # Fixed part F_k = V(Q) - V(SR) - Vt_deg at each code, tt, as printed by benches/tune_dac_dc.tcl
 # (its "code" notes). It falls with the code because V(SR) falls as VTUNE rises.
 set fixed {
-  0.2026 0.2023 0.2019 0.2016 0.2013 0.2010 0.2006 0.2003 0.1999 0.1996 0.1992 0.1988 0.1984 0.1980 0.1976 0.1972
-  0.1967 0.1963 0.1958 0.1953 0.1948 0.1942 0.1937 0.1930 0.1924 0.1917 0.1909 0.1901 0.1892 0.1881 0.1868 0.1853
+  0.1966 0.1963 0.1959 0.1956 0.1952 0.1949 0.1945 0.1941 0.1938 0.1934 0.1930 0.1926 0.1921 0.1917 0.1913 0.1908
+  0.1903 0.1899 0.1894 0.1888 0.1883 0.1877 0.1871 0.1865 0.1858 0.1851 0.1843 0.1835 0.1825 0.1815 0.1802 0.1787
 }
 
 # Tap k sits R_k = (ov_k - F_k) / ITUNE above Q; R_0 is the base resistor.
@@ -120,7 +122,7 @@ the cell's own unit (at least 4 for matching)"
 set why(MT)  "MT threshold diode, W=$mt_w L=$mt_l nf=$mt_nf (fingers of the unit's geometry, so its Vt is the\
 unit's plus the body effect of SR). About 3 uA a square at 10 uA, so its Vov grows\
 as sqrt(ITUNE / mu), like ITUNE x R, and the fixed part F follows the string over corners\
-(F at code 16 is 0.20 V at tt, 0.12 V at ss_cold and 0.28 V at ff_hot, DC runs of tune_dac_dc)"
+(F at code 16 is 0.19 V at tt, 0.12 V at ss_cold and 0.27 V at ff_hot, DC runs of tune_dac_dc)"
 set why(FORCE) "MF0..31 force switches, PMOS W=$force_w L=0.15, n-well on the ITUNE node (the source):\
 no body effect, so the on-resistance stays low at the lowest taps at ss_cold.\
 One switch between the pin and the tap, so the pin sits only 12 to 17 mV above the tap (tt, ss_cold, ff_hot)"

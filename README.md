@@ -96,9 +96,7 @@ Planted faults, each a patch applied to a copy, are caught as follows:
 | the D diode's source stripe on D's own track | layout | LVS |
 | the enable synchroniser bypassed | logic | seq_bench (the testbench's failures) |
 
-The cutoff row is missed at the sign-off corner ss_hot (ss, 85 C, 1.7 V, R and C high): the trim
-search ends at code 31 with 9.746 MHz against 9.8 MHz (signoff sim trim, extracted cells), and it
-stands in the pending list. `signoff run --release` was not tried on this landing. The source headroom row is missed at 1.7 V
+`signoff run --release` was not tried on this landing. The source headroom row is missed at 1.7 V
 and stands in the pending list with design budgets and the cell's layout redraw, and the
 crossings have not been rerun on these circuits, so the macro is not released. The last release
 try (2026-12-24, on earlier circuits) ended in SIGNOFF PASS on `signoff/gm_cell.toml` and SIGNOFF

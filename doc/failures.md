@@ -310,3 +310,27 @@ are in `doc/design_review.rst`.
     VTUNE 2.5 to 5.8 mV off at ready at ss_cold (ready_vtune row, at most 1 mV), and was dropped.
     Costs: 85 fF more a side a cell, the trimmed codes up by one, and 0.73 uA of power-down
     current at ff_hot (was 0.074), through MWP from VW at VDD to VCM at VSS.
+61. **Slow devices at 85 C and 1.7 V with R and C high missed the cutoff row**: code 31 gave
+    9.746 MHz (trim bench at the corner ss_hot, extracted cells), and 10.086 MHz at 1.9 V. Slow
+    devices run hot need the most overdrive (0.91 V at code 31, against 0.42 V at ss_cold's code
+    21), the range's top only served them at 1.8 V, and at 1.7 V the tap of code 31 put the ITUNE
+    node 98 mV under VDD, where bias_dist's MTU left saturation and the string current fell 4 %.
+    The sign-off corners and crossings never trimmed slow devices hot. The same string serves
+    ff_hot in a fixed ratio of 1.22 in overdrive, so a higher top also lifts ff_hot's code-29 tap
+    into the rail. Fix: more degeneration per volt, so the same g needs less VTUNE, with a
+    steeper string below an unchanged code 29. Attempts, by the trim and optable benches:
+    units W = 1.8 with 2.96 % a code (0.351 to 0.866 V at tt): ss_hot at code 28 (10.011 MHz),
+    but code 29's overdrive rose 3 % and MTU read 0.80 and 1.38 Vdsat at ff_hot, 1.7 and 1.9 V
+    (0.86 and 1.65 before), dropped; W = 1.85 with code 29 held and 2.9 % a code: ss_hot at 28
+    (10.06 MHz), MTU 0.87 and 1.66, but ff devices at -40 C and 1.9 V with R and C low trimmed at
+    code 2, the end of the trim_code row; W = 1.85 with code 29 held and 3.0 % a code (0.335 to
+    0.841 V, kept): codes 3 (ff_cold_lowrc_hv) to 28 (ss_hot). Cost: ss_cold now trims at
+    0.385 V of degeneration overdrive (0.381 V at 1.9 V), under the 0.4 V floor, against 0.416 V
+    before (scratch operating points); the dc_gain row there reads +0.34 and +0.36 dB.
+62. **The wider degeneration squeezed MNY at the top codes.** With units of 1.85 um the cells
+    draw more current at code 29, VBP fell to 0.137 V at ss_cold, 1.7 V, and gm_cell_in's MNY
+    read 1.23 Vdsat at the positive peak (optable), against 1.39 before; the source_headroom row
+    was already missed and must not get worse by more than a tenth. Fix: MNX and MNY with fingers
+    of 8/4 instead of 4/4 (W = 64 and 256, the same rows of the layout): 1.64 Vdsat at rest at
+    code 29 against 1.25, and the 4:1 mirror reads 3.76 against 3.73 (scratch operating points,
+    schematic cells).
