@@ -77,8 +77,10 @@ plot [join $curves ", "]"
 
 set dir [file join $run wakeup tt]
 set columns [meas::read_table [file join $dir wakeup.tran]]
-if {[llength $columns] != 20} {error "plots: wakeup.tran has [llength $columns] columns, not 20"}
-lassign $columns t - - - - - - cm - ready - vtune - vcm - idd - bias_en - cm_hold
+# the first ten vectors of the bench's wrdata, each a time and a value column; the hold switch's
+# columns follow them
+if {[llength $columns] < 20} {error "plots: wakeup.tran has [llength $columns] columns, not 20 or more"}
+lassign [lrange $columns 0 19] t - - - - - - cm - ready - vtune - vcm - idd - bias_en - cm_hold
 set t_us {}
 foreach x $t {lappend t_us [expr {$x * 1e6}]}
 write_columns [file join $work wakeup.dat] $t_us $cm $vcm $vtune $bias_en $cm_hold $ready
@@ -143,8 +145,9 @@ plot [join $curves ", "], \
 
 set dir [file join $run im3 tt]
 lassign [meas::read_table [file join $dir im3.tran]] t v
-set t0 2.5e-6
-set t1 4.5e-6
+# the im3 bench's own window
+set t0 1.8e-6
+set t1 3.8e-6
 set freqs {}
 set amps {}
 for {set k 1} {$k <= 40} {incr k} {

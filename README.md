@@ -11,7 +11,7 @@ current-mirror distribution and a 5-bit res_high_po tuning string bias it; it ha
 a sequenced wake-up (a SystemVerilog sequencer on a 20 MHz clock).
 
 This release holds the whole specification: the circuit on transistors, closed at the typical,
-slow-cold and fast-hot corners with the transconductor drawn in Magic and simulated from its
+slow-cold, fast-hot and slow-hot corners with the transconductor drawn in Magic and simulated from its
 extracted layout; a Verilog-A model of the filter checked against the transistors at every
 corner; the wake-up sequencer with its self-checking Icarus testbench, reset test and OpenROAD
 flow; the planted faults; and the datasheet (`doc/datasheet.md`). What is not met is listed, with
@@ -38,51 +38,52 @@ its figures, in `signoff/pending`.
 ## Results
 
 The table gives every row of `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean
-clone of 81fa0fc on 2026-12-25 (the circuits of this landing). Each figure is marked by its source. **Extracted** means the
+clone of b208e80 on 2026-12-26 (the circuits of this landing). Each figure is marked by its source. **Extracted** means the
 transistor filter with both transconductor cells (gm_cell, gm_cell_in) extracted from their
 layout (Magic, capacitance) and bias_ref, bias_dist and tune_dac from their schematics with
 estimated wire loads. **Model** is the Verilog-A model, and **logic** the sequencer. Each corner
 runs at its own trim code: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot
-(ff, 1.9 V, 85 C, R and C low). The mismatch rows use 30 fixed-seed samples at tt at the typical
-code 16. Noise is from .noise.
+(ff, 1.9 V, 85 C, R and C low) and ss_hot (ss, 1.7 V, 85 C, R and C high), the corner that needs
+the most overdrive and so the top of the tuning range. The mismatch rows use 30 fixed-seed
+samples at tt at the typical code 15. Noise is from .noise.
 
-| row | limit | tt | ss_cold | ff_hot | source | status |
-|---|---|---|---|---|---|---|
-| cutoff (MHz) | 9.8 .. 10.2 | 10.045 | 9.907 | 10.001 | extracted | met |
-| cutoff mismatch, sigma/mean | <= 1.5 % | 0.74 % | | | extracted | met |
-| output offset, sigma (mV) | <= 8 | 4.41 | | | extracted | met |
-| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -66.0 | -63.0 | -67.4 | extracted | met (stretch met) |
-| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 249 | 212 | 292 | extracted | met |
-| wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | extracted, logic | met |
-| power (mW) | <= 12 at tt | 9.06 | | | extracted | met |
-| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.73 | extracted | met (stretch) |
-| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.10 | | | extracted, logic | met |
-| function: 40 MHz rejection (dB) | >= 40 | 48.5 | 48.6 | 48.8 | extracted, logic | met |
-| CM step overshoot, worst node pair (%) | <= 20 | 14.5 | 16.3 | 13.7 | extracted | met |
-| reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | schematic | met |
-| model cutoff against the transistors | <= 3 % | 0.64 % | 0.23 % | 0.83 % | model, extracted | met |
-| sequencer testbench failures, reset-test unknowns | 0, 0 | 0, 0 | | | logic | met |
-| sequencer setup and hold slack, slow and fast, 5 % derate (ns) | >= 0 | 4.39, 0.16 | | | logic (routed) | met |
-| sequencer routing violations | 0 | 0 | | | logic (routed) | met |
-| trim code (project row) | 2 .. 29 | 17 | 21 | 10 | extracted | met |
-| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.22 | +0.36 | +0.12 | extracted | met |
-| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.19 | 0.02 | 0.32 | extracted | met |
-| model Butterworth deviation (dB; project row) | <= 0.5 | 0.34 | 0.20 | 0.47 | model | met |
-| CM shift, worst node pair (mV/uA; project row) | <= 3.4 | 2.56 | 2.22 | 2.82 | extracted | met |
-| VTUNE overshoot after a tuning-current step (%; project row) | <= 20 | 2.9 | 0.02 | 9.5 | extracted | met |
-| CM loop phase margin, worst node pair (deg; project row) | >= 50 | 70.6 | 68.2 | 72.2 | extracted | met |
-| node-pair CM under mismatch, 3 sigma bounds (mV; project rows, a1 / b1 / a2 / out) | -7.5 .. 7.5 | -4.9..5.3 / -5.7..5.9 / -6.0..7.1 / -6.1..7.1 | | | extracted | met |
-| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.001 | 0.088 | 0.008 | extracted, logic | met |
-| VTUNE error at ready (mV; project row) | <= 1 | 0.001 | 0.083 | 0.003 | extracted, logic | met |
-| hold: node pairs released 100 mV apart, after 20 ns (mV; project row) | <= 1 | 0.0001 | 0.0029 | 0.0001 | extracted | met |
-| hold switch's junctions, largest forward bias over power-down and wake-up (mV; project row) | <= 300 | 65 | 100 | 80 | extracted, logic | met |
-| current-source headroom, min Vds/Vdsat (project row, 1.7 and 1.9 V) | >= 1.4 | | 1.39 (1.7 V), 2.70 (1.9 V) | 0.86 (1.7 V), 1.65 (1.9 V) | extracted | open (pending) |
-| node-pair CM at the trimmed code and code 29, at rest and at the output peaks (mV; project row) | <= 10 | | 3.8 (1.7 V), 5.3 (1.9 V) | 3.6 (1.7 V), 4.2 (1.9 V) | extracted | met |
+| row | limit | tt | ss_cold | ff_hot | ss_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| cutoff (MHz) | 9.8 .. 10.2 | 10.095 | 10.047 | 9.888 | 10.065 | extracted | met |
+| cutoff mismatch, sigma/mean | <= 1.5 % | 0.77 % | | | | extracted | met |
+| output offset, sigma (mV) | <= 8 | 3.93 | | | | extracted | met |
+| IM3, 2 x 50 mV at 4 / 4.5 MHz (dBc) | <= -40 (stretch -50) | -65.5 | -62.5 | -66.6 | -67.0 | extracted | met (stretch met) |
+| output noise 100 kHz .. 10 MHz (uVrms) | <= 350 | 248 | 211 | 295 | 235 | extracted | met |
+| wake-up to CM within 10 mV and ready (us) | <= 2 | 1.48 | 1.48 | 1.48 | 1.48 | extracted, logic | met |
+| power (mW) | <= 12 at tt | 9.18 | | | | extracted | met |
+| power-down current (uA), stretch | <= 3 at ff_hot | | | 0.73 | | extracted | met (stretch) |
+| function: 1 MHz gain (dB) | -1 .. 1 at tt | +0.07 | | | | extracted, logic | met |
+| function: 40 MHz rejection (dB) | >= 40 | 48.2 | 48.1 | 49.1 | 48.4 | extracted, logic | met |
+| CM step overshoot, worst node pair (%) | <= 20 | 14.6 | 16.4 | 13.7 | 12.8 | extracted | met |
+| reference start-up (us) | <= 1 | 0.39 | 0.45 | 0.48 | 0.60 | schematic | met |
+| model cutoff against the transistors | <= 3 % | 0.48 % | 0.10 % | 0.59 % | 1.29 % | model, extracted | met |
+| sequencer testbench failures, reset-test unknowns | 0, 0 | 0, 0 | | | | logic | met |
+| sequencer setup and hold slack, slow and fast, 5 % derate (ns) | >= 0 | 4.39, 0.16 | | | | logic (routed) | met |
+| sequencer routing violations | 0 | 0 | | | | logic (routed) | met |
+| trim code (project row) | 2 .. 29 | 15 | 19 | 8 | 28 | extracted | met |
+| DC gain, worst of VCM and +-20 mV at 1.7 and 1.9 V (dB; project row) | -0.5 .. 0.5 | +0.21 | +0.36 | +0.11 | +0.09 | extracted | met |
+| Butterworth deviation 100 kHz .. 10 MHz (dB; project row) | <= 0.5 | 0.17 | 0.01 | 0.30 | 0.12 | extracted | met |
+| model Butterworth deviation (dB; project row) | <= 0.5 | 0.34 | 0.20 | 0.47 | 0.21 | model | met |
+| CM shift, worst node pair (mV/uA; project row) | <= 3.4 | 2.53 | 2.18 | 2.81 | 3.09 | extracted | met |
+| VTUNE overshoot after a tuning-current step (%; project row) | <= 20 | 5.3 | 0.03 | 12.3 | 0.03 | extracted | met |
+| CM loop phase margin, worst node pair (deg; project row) | >= 50 | 70.5 | 68.0 | 72.2 | 70.3 | extracted | met |
+| node-pair CM under mismatch, 3 sigma bounds (mV; project rows, a1 / b1 / a2 / out) | -7.5 .. 7.5 | -4.0..5.9 / -3.8..3.9 / -4.1..5.0 / -5.8..5.0 | | | | extracted | met |
+| CM error at ready, worst node pair (mV; project row) | <= 10 | 0.001 | 0.127 | 0.019 | 0.020 | extracted, logic | met |
+| VTUNE error at ready (mV; project row) | <= 1 | 0.0003 | 0.102 | 0.004 | 0.092 | extracted, logic | met |
+| hold: node pairs released 100 mV apart, after 20 ns (mV; project row) | <= 1 | 0.0001 | 0.0029 | 0.0001 | 0.0001 | extracted | met |
+| hold switch's junctions, largest forward bias over power-down and wake-up (mV; project row) | <= 300 | 65 | 103 | 58 | 72 | extracted, logic | met |
+| current-source headroom, min Vds/Vdsat (project row, 1.7 and 1.9 V) | >= 1.4 | | 1.61 (1.7 V), 2.66 (1.9 V) | 0.86 (1.7 V), 1.64 (1.9 V) | | extracted | open (pending) |
+| node-pair CM at the trimmed code and code 29, at rest and at the output peaks (mV; project row) | <= 10 | | 3.7 (1.7 V), 5.2 (1.9 V) | 3.7 (1.7 V), 4.3 (1.9 V) | | extracted | met |
 
 The drawn cell has its own configuration, `signoff/gm_cell.toml` (kind analog): Magic and KLayout
 DRC with zero errors, a netgen LVS match for gm_cell and gm_cell_in, and the cell's DC gain,
-extracted, at each corner's trimmed VTUNE (38.3, 39.6 and 36.9 dB at tt, ss_cold and ff_hot; at
-least 35 dB). Its result is SIGNOFF PASS (2026-12-25).
+extracted, at each corner's trimmed VTUNE (38.5, 39.8 and 37.0 dB at tt, ss_cold and ff_hot; at
+least 35 dB). Its result is SIGNOFF PASS (2026-12-26).
 
 Planted faults, each a patch applied to a copy, are caught as follows:
 
@@ -91,14 +92,15 @@ Planted faults, each a patch applied to a copy, are caught as follows:
 | the reference's start-up device tied off | circuit | bias_startup |
 | biquad2 given biquad1's capacitors | circuit | butterworth |
 | the CMFB pairs' D-side devices left out of gm_cell and gm_cell_in | circuit | cm_shift (no figure: every node pair far below VCM) |
-| gm_cell's CMFB pairs drawn with 2 um fingers instead of 8 | circuit | cm_shift (with a printed figure, about 4.4 to 5.8 mV/uA) |
+| gm_cell's CMFB pairs drawn with 2 um fingers instead of 8 | circuit | cm_shift (4.4 to 5.7 mV/uA at tt, ss_cold and ff_hot; no figure at ss_hot, node A 12.4 mV off VCM) |
 | biquad1's node-B MIM side with its digits transposed | circuit, moves a model figure | model_butterworth |
 | the D diode's source stripe on D's own track | layout | LVS |
 | the enable synchroniser bypassed | logic | seq_bench (the testbench's failures) |
 
-`signoff run --release` was not tried on this landing. The source headroom row is missed at 1.7 V
-and stands in the pending list with design budgets and the cell's layout redraw, and the
-crossings have not been rerun on these circuits, so the macro is not released. The last release
+`signoff run --release` was not tried on this landing. The source headroom row is missed at
+ff_hot, 1.7 V, and stands in the pending list with design budgets and the cell's layout redraw,
+and `make crossings` has not been rerun on these circuits (only the trim bench was run at the
+crossings), so the macro is not released. The last release
 try (2026-12-24, on earlier circuits) ended in SIGNOFF PASS on `signoff/gm_cell.toml` and SIGNOFF
 FAIL on `signoff/mentune.toml`, on the CM step overshoot at ss_cold, which has been met since.
 

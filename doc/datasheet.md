@@ -9,7 +9,7 @@ transconductor cells after Lo and Hung. Each cell is a pseudo-differential NMOS 
 triode-MOS source degeneration, and its output common mode is held by feedforward (a replica of
 the input CM current, subtracted at the outputs) and feedback (a difference pair against VCM).
 The gate voltage VTUNE of the degeneration devices sets the transconductance, so a 5-bit code
-moves the cutoff in steps of about 2.4 %.
+moves the cutoff in steps of about 2.5 %.
 
 A constant-gm reference feeds the current mirrors of every cell and the tuning current ITUNE.
 ITUNE flows through a res_high_po string stacked on a replica half-cell, and the tap that the code
@@ -82,83 +82,102 @@ one of the three sign-off corners listed after the table.
 | sequencer clock | | 20 | | MHz |
 
 The corners are tt (typical devices, 1.8 V, 27 C), ss_cold (slow devices, 1.7 V, -40 C, high
-resistors and capacitors) and ff_hot (fast devices, 1.9 V, 85 C, low resistors and capacitors).
-Each corner runs at its own trimmed code.
+resistors and capacitors), ff_hot (fast devices, 1.9 V, 85 C, low resistors and capacitors) and
+ss_hot (slow devices, 1.7 V, 85 C, high resistors and capacitors), where the cells need the most
+overdrive. Each corner runs at its own trimmed code.
 
 ## 4. Electrical characteristics
 
-The table gives every row of the sign-off at the three corners, each at its own trimmed code.
+The table gives every row of the sign-off at the four corners, each at its own trimmed code.
 The figures come from `signoff run signoff/mentune.toml` as `.ci/run` ran it on a clean clone of
-81fa0fc (2026-12-25), the circuits and benches of this landing. The source column tells how each figure was made. E is the transistor
+b208e80 (2026-12-26), the circuits and benches of this landing. The source column tells how each figure was made. E is the transistor
 filter with both transconductor cells extracted from their layout (Magic, capacitance) and the
 bias blocks simulated from their schematics. M is the Verilog-A model of section 9, and L is the
 sequencer's logic. Noise is from .noise, so it is the noise of the filter with static bias.
 
-| parameter | tt | ss_cold | ff_hot | limit | source |
-|---|---|---|---|---|---|
-| trimmed code | 17 | 21 | 10 | 2 to 29 | E |
-| cutoff frequency (MHz) | 10.045 | 9.907 | 10.001 | 9.8 to 10.2 | E |
-| DC gain at 1.7 and 1.9 V, input CM at VCM and VCM +-20 mV, worst (dB) | +0.22 | +0.36 | +0.12 | -0.5 to +0.5 | E |
-| deviation from the ideal Butterworth, 100 kHz to 10 MHz (dB) | 0.185 | 0.019 | 0.317 | 0.5 | E |
-| 1 MHz gain after a sequenced wake-up (dB) | +0.10 | +0.13 | +0.06 | -1 to +1 at tt | E |
-| 40 MHz rejection against 1 MHz (dB) | 48.5 | 48.6 | 48.8 | 40 | E |
-| IM3, two tones of 50 mV differential peak at 4 and 4.5 MHz (dBc) | -66.0 | -63.0 | -67.4 | -40 (stretch -50) | E |
-| output noise, 100 kHz to 10 MHz (uVrms) | 248.5 | 212.4 | 291.9 | 350 | E |
-| power, active (mW) | 9.06 | 8.35 | 10.08 | 12 at tt | E |
-| power-down current (uA) | 0.037 | 0.032 | 0.728 | 3 at ff_hot (stretch) | E |
-| wake-up, enable to output CM within 10 mV and ready (us) | 1.48 | 1.48 | 1.48 | 2 | E, L |
-| output CM error at ready, worst node pair (mV) | 0.001 | 0.088 | 0.008 | 10 | E |
-| VTUNE error at ready (mV) | 0.001 | 0.083 | 0.003 | 1 | E |
-| CM overshoot after a CM current step, worst node pair (%) | 14.5 | 16.3 | 13.7 | 20 | E |
-| CM shift per uA of CM current, worst node pair (mV/uA) | 2.56 | 2.22 | 2.82 | 3.4 | E |
-| VTUNE overshoot after a step of the tuning current (%) | 2.9 | 0.02 | 9.5 | 20 | E |
-| phase margin of the CM loops, worst node pair (deg) | 70.6 | 68.2 | 72.2 | 50 | E |
-| node pairs released 100 mV apart with CM_HOLD high, after 20 ns (mV) | 0.0001 | 0.0029 | 0.0001 | 1 | E |
-| largest forward bias of the hold switch's junctions, power-down and wake-up (mV) | 65 | 100 | 80 | 300 | E, L |
-| smallest Vds/Vdsat of the current sources, at 1.7 and 1.9 V | | 1.39, 2.70 | 0.86, 1.65 | 1.4 | E |
-| node-pair CM at the trimmed code and code 29, at rest and at the output peaks, 1.7 and 1.9 V (mV) | | 3.8, 5.3 | 3.6, 4.2 | 10 | E |
-| reference start-up after a supply ramp or power-down release (us) | 0.39 | 0.45 | 0.48 | 1 | E |
-| model cutoff against the transistors (%) | 0.64 | 0.23 | 0.83 | 3 (absolute) | M, E |
-| model deviation from the ideal Butterworth (dB) | 0.343 | 0.195 | 0.472 | 0.5 | M |
+| parameter | tt | ss_cold | ff_hot | ss_hot | limit | source |
+|---|---|---|---|---|---|---|
+| trimmed code | 15 | 19 | 8 | 28 | 2 to 29 | E |
+| cutoff frequency (MHz) | 10.095 | 10.047 | 9.888 | 10.065 | 9.8 to 10.2 | E |
+| DC gain at 1.7 and 1.9 V, input CM at VCM and VCM +-20 mV, worst (dB) | +0.21 | +0.36 | +0.11 | +0.09 | -0.5 to +0.5 | E |
+| deviation from the ideal Butterworth, 100 kHz to 10 MHz (dB) | 0.175 | 0.012 | 0.299 | 0.117 | 0.5 | E |
+| 1 MHz gain after a sequenced wake-up (dB) | +0.07 | +0.10 | +0.04 | +0.08 | -1 to +1 at tt | E |
+| 40 MHz rejection against 1 MHz (dB) | 48.2 | 48.1 | 49.1 | 48.4 | 40 | E |
+| IM3, two tones of 50 mV differential peak at 4 and 4.5 MHz (dBc) | -65.5 | -62.5 | -66.6 | -67.0 | -40 (stretch -50) | E |
+| output noise, 100 kHz to 10 MHz (uVrms) | 248.4 | 211.1 | 295.4 | 235.5 | 350 | E |
+| power, active (mW) | 9.18 | 8.54 | 10.13 | 8.02 | 12 at tt | E |
+| power-down current (uA) | 0.037 | 0.036 | 0.730 | 0.052 | 3 at ff_hot (stretch) | E |
+| wake-up, enable to output CM within 10 mV and ready (us) | 1.48 | 1.48 | 1.48 | 1.48 | 2 | E, L |
+| output CM error at ready, worst node pair (mV) | 0.001 | 0.127 | 0.019 | 0.020 | 10 | E |
+| VTUNE error at ready (mV) | 0.0003 | 0.102 | 0.004 | 0.092 | 1 | E |
+| CM overshoot after a CM current step, worst node pair (%) | 14.6 | 16.4 | 13.7 | 12.8 | 20 | E |
+| CM shift per uA of CM current, worst node pair (mV/uA) | 2.53 | 2.18 | 2.81 | 3.09 | 3.4 | E |
+| VTUNE overshoot after a step of the tuning current (%) | 5.3 | 0.03 | 12.3 | 0.03 | 20 | E |
+| phase margin of the CM loops, worst node pair (deg) | 70.5 | 68.0 | 72.2 | 70.3 | 50 | E |
+| node pairs released 100 mV apart with CM_HOLD high, after 20 ns (mV) | 0.0001 | 0.0029 | 0.0001 | 0.0001 | 1 | E |
+| largest forward bias of the hold switch's junctions, power-down and wake-up (mV) | 65 | 103 | 58 | 72 | 300 | E, L |
+| smallest Vds/Vdsat of the current sources, at 1.7 and 1.9 V | | 1.61, 2.66 | 0.86, 1.64 | | 1.4 | E |
+| node-pair CM at the trimmed code and code 29, at rest and at the output peaks, 1.7 and 1.9 V (mV) | | 3.7, 5.2 | 3.7, 4.3 | | 10 | E |
+| reference start-up after a supply ramp or power-down release (us) | 0.39 | 0.45 | 0.48 | 0.60 | 1 | E |
+| model cutoff against the transistors (%) | 0.48 | 0.10 | 0.59 | 1.29 | 3 (absolute) | M, E |
+| model deviation from the ideal Butterworth (dB) | 0.342 | 0.196 | 0.468 | 0.214 | 0.5 | M |
 
-The CM loops were strengthened on this landing: gm_cell's CMFB pairs run at twice their gm, and
-gm_cell_in's at half of gm_cell's, so every node pair's CM moves half as far per uA as before
-(5.17, 4.50 and 5.66 mV/uA before at tt, ss_cold and ff_hot) at the cost of a larger CM step
-overshoot (5.7, 7.1 and 4.5 % before). The current sources' headroom misses its row at 1.7 V,
-and section 12 lists it as open. The
-mismatch rows run 30 fixed-seed samples at tt at the typical code 16.
+The degeneration units are 1.85 um wide, so slow devices at 85 C reach 10 MHz at 1.7 V (section
+5). At ss_cold the trimmed code then runs 0.385 V of degeneration overdrive, under the 0.4 V that
+the design aims at, and the current sources' headroom misses its row at ff_hot, 1.7 V. Section 12
+lists both as open. The mismatch rows run 30 fixed-seed samples at tt at the typical code 15.
 
 | parameter | value | limit | source |
 |---|---|---|---|
-| cutoff spread, sigma/mean | 0.74 % | 1.5 % | E |
-| output offset, sigma, untrimmed | 4.41 mV | 8 mV | E |
-| CM of each node pair against VCM, mean +- 3 sigma, a1 / b1 / a2 / out (mV) | -4.9..5.3 / -5.7..5.9 / -6.0..7.1 / -6.1..7.1 | +-7.5 | E |
+| cutoff spread, sigma/mean | 0.77 % | 1.5 % | E |
+| output offset, sigma, untrimmed | 3.93 mV | 8 mV | E |
+| CM of each node pair against VCM, mean +- 3 sigma, a1 / b1 / a2 / out (mV) | -4.0..5.9 / -3.8..3.9 / -4.1..5.0 / -5.8..5.0 | +-7.5 | E |
 
 The drawn cell has its own sign-off (`signoff/gm_cell.toml`). Its DC gain, extracted, with its
-outputs open but for 1 pF a side, is 38.3, 39.6 and 36.9 dB at tt, ss_cold and ff_hot (limit
-35 dB; `signoff run signoff/gm_cell.toml`, SIGNOFF PASS, 2026-12-25).
+outputs open but for 1 pF a side, is 38.5, 39.8 and 37.0 dB at tt, ss_cold and ff_hot (limit
+35 dB; `signoff run signoff/gm_cell.toml`, SIGNOFF PASS, 2026-12-26).
 
-![Frequency response at the three corners](response.png)
+![Frequency response at tt, ss_cold and ff_hot](response.png)
 
-*Figure 1. Differential response at each corner's trimmed code (trim bench of the sign-off run,
-tools/plots.tcl).*
+*Figure 1. Differential response at the trimmed code of tt, ss_cold and ff_hot (trim bench of the
+sign-off run, tools/plots.tcl).*
 
 ## 5. Tuning code against cutoff
 
-The code on TUNE4..TUNE0 selects a tap of the tuning string, and each step moves the cutoff by
-about 2.4 %. The receiver's calibration chooses the code, and the sign-off's trim search takes
-the code whose cutoff lies nearest 10 MHz. The cutoff over all 32 codes comes from the model,
-with the cells characterised at each code (`make model-records`). The transistor cutoffs at the
-codes that each corner's search visits, and at both ends, are printed beside it.
+The code on TUNE4..TUNE0 selects a tap of the tuning string, whose overdrive rises 3.0 % a code.
+The cells' input gm compresses this, so each step moves the cutoff by 2.5 % at tt, 2.8 % at
+ss_cold, 3.0 % with fast devices cold and 2.0 % with slow devices hot (trim bench, the codes next
+to each trimmed code). The receiver's calibration chooses the code, and the sign-off's trim search
+takes the code whose cutoff lies nearest 10 MHz. The range is set by the two ends of the
+specification's ranges: fast devices at -40 C and 1.9 V with R and C low trim lowest, and slow
+devices at 85 C and 1.7 V with R and C high trim highest, with the ITUNE node 0.15 V under VDD.
 
-The model's cutoff at both ends of the code range, and its error against the transistors at the
-codes that the transistors ran, are given below (make model-records, 2026-12-24).
+The trimmed codes at the corners and at the crossings of the specification's ranges are given
+below (trim bench, extracted cells; the sign-off run of section 4 for its corners at both
+supplies, `signoff sim tools/crossings.toml trim` for the crossings).
+
+| corner or crossing | code, cutoff at 1.7 V | code, cutoff at 1.9 V |
+|---|---|---|
+| tt (typical devices, 27 C) | 15, 9.996 MHz | 14, 9.922 MHz |
+| ss_cold (ss, -40 C, R and C high) | 19, 10.047 MHz | 18, 9.993 MHz |
+| ff_hot (ff, 85 C, R and C low) | 10, 10.070 MHz | 8, 9.888 MHz |
+| ss_hot (ss, 85 C, R and C high) | 28, 10.065 MHz | 27, 10.065 MHz |
+| ss devices, -40 C, R and C low | 6, 10.026 MHz | 5, 9.979 MHz |
+| ff devices, 85 C, R and C high | 25, 9.956 MHz | 25, 10.107 MHz |
+| ff devices, -40 C, R and C low | 4, 10.048 MHz | 3, 9.975 MHz |
+
+The cutoff over all 32 codes comes from the model, with the cells characterised at each code
+(`make model-records`). The transistor cutoffs at the codes that each corner's search visits,
+and at both ends, are printed beside it. The model's cutoff at both ends of the code range, and
+its error against the transistors at the codes that the transistors ran, are given below (make
+model-records, 2026-12-26, on this landing's cells before MNX and MNY were widened, a change that
+carries no signal).
 
 | corner | code 0 (MHz) | code 31 (MHz) | model error at the transistor codes |
 |---|---|---|---|
-| tt | 6.905 | 13.504 | +0.60 % (code 0), -0.50 % (15), -0.57 % (16), -1.60 % (31) |
-| ss_cold | 5.803 | 12.559 | +0.40 % (code 0), -0.51 % (16), -0.79 % (20), -0.86 % (21), -1.56 % (31) |
-| ff_hot | 8.259 | 14.259 | +0.25 % (code 0), -0.50 % (8), -0.58 % (9), -1.18 % (16), -2.04 % (31) |
+| tt | 6.845 | 14.313 | +0.69 % (code 0), -0.40 % (14), -0.48 % (15), -1.79 % (31) |
+| ss_cold | 5.804 | 13.598 | +1.30 % (code 0), +0.21 % (15), -0.02 % (18), -0.10 % (19), -1.09 % (31) |
+| ff_hot | 8.085 | 15.149 | +0.37 % (code 0), -0.60 % (8), -0.69 % (9), -1.21 % (15), -2.39 % (31) |
 
 ![Cutoff against code](cutoff_code.png)
 
@@ -181,8 +200,8 @@ The timing below holds at every sign-off corner.
 | bias_en high | 2 to 3 clock cycles (synchroniser) |
 | cm_hold low | bias_en plus 16 cycles |
 | ready high | cm_hold low plus 11 cycles, 1.48 us in the wakeup bench |
-| output CM within 10 mV of final at ready | 0.088 mV worst (ss_cold) |
-| VTUNE within 1 mV of final at ready | 0.083 mV worst (ss_cold) |
+| output CM within 10 mV of final at ready | 0.127 mV worst (ss_cold) |
+| VTUNE within 1 mV of final at ready | 0.102 mV worst (ss_cold) |
 
 ![Wake-up at tt](wakeup.png)
 
@@ -192,10 +211,10 @@ sign-off run): output CM, VTUNE, VCM and the sequencer's outputs.*
 ## 7. Power-down
 
 With BIAS_EN low every current is off, the tuning string and the VCM generator are cut and no
-gate floats. The macro then draws 0.037 uA at tt and 0.728 uA at ff_hot, most of it at ff_hot
+gate floats. The macro then draws 0.037 uA at tt and 0.730 uA at ff_hot, most of it at ff_hot
 through the eight hold switches' well ties (MWP), which leak from their n-wells, held at VDD in
 power-down, into VCM, which is then at VSS. A power-down of any
-length is followed by the full wake-up of section 6, and the reference starts within 0.48 us at
+length is followed by the full wake-up of section 6, and the reference starts within 0.60 us at
 every corner.
 
 ## 8. Mismatch
@@ -214,7 +233,7 @@ The split over 300 samples at tt (make mc300, 2026-12-24) is as follows.
 | tune_dac (replica, driver) | 0.209 % | | |
 | cells and capacitors (the rest) | 0.250 % | | |
 
-The 30-sample rows of section 4 read 0.56 % and 4.08 mV, within the sampling error of these.
+The 30-sample rows of section 4, on this landing's circuits, read 0.77 % and 3.93 mV.
 
 The node pairs' CM under mismatch is also run at the slow-cold and fast-hot corners outside the
 sign-off (`make mc-cm`, 30 fixed-seed samples, at the typical code 16, which leaves those corners'
@@ -243,13 +262,13 @@ the model beside the transistors.
 
 The model's figures against the transistors' own at each corner are as follows.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cutoff, model (MHz) | 9.976 | 9.961 | 10.024 |
-| cutoff, transistors (MHz) | 10.033 | 10.047 | 10.083 |
-| DC gain, model and transistors (dB) | +0.106, +0.090 | +0.156, +0.083 | +0.054, +0.056 |
-| Butterworth deviation, model and transistors (dB) | 0.050, 0.066 | 0.113, 0.148 | 0.039, 0.024 |
-| noise 100 kHz to 10 MHz, model and transistors (uVrms) | 250.5, 244.7 | 209.4, 202.8 | 292.6, 286.7 |
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| cutoff, model (MHz) | 10.047 | 10.037 | 9.829 | 9.935 |
+| cutoff, transistors (MHz) | 10.095 | 10.047 | 9.888 | 10.065 |
+| DC gain, model and transistors (dB) | +0.075, +0.072 | +0.115, +0.107 | +0.023, +0.025 | +0.081, +0.077 |
+| Butterworth deviation, model and transistors (dB) | 0.342, 0.175 | 0.196, 0.012 | 0.468, 0.299 | 0.214, 0.117 |
+| noise 100 kHz to 10 MHz, model and transistors (uVrms) | 256.2, 248.4 | 219.0, 211.1 | 304.1, 295.4 | 240.3, 235.5 |
 
 To use the model, load the compiled file in ngspice (`osdi build/model/mentune.osdi` in
 .spiceinit) and instance it as `N1 inp inn outp outn vcm mentune_fit` under a `.model mentune_fit
@@ -262,16 +281,17 @@ the IM3 below, with the input IP3 extrapolated from each point.
 
 | tone amplitude, differential peak (mV) | IM3 at tt (dBc) | IM3 at ss_cold (dBc) | IM3 at ff_hot (dBc) |
 |---|---|---|---|
-| 12.5 | -90.8 | -88.1 | -92.4 |
-| 25 | -78.8 | -76.1 | -80.4 |
-| 50 | -66.7 | -64.0 | -68.3 |
-| 100 | -54.6 | -52.0 | -56.3 |
-| 125 | -50.8 | -48.1 | -52.4 |
+| 12.5 | -89.8 | -87.1 | -91.0 |
+| 25 | -77.8 | -75.0 | -79.0 |
+| 50 | -65.7 | -63.0 | -66.9 |
+| 100 | -53.6 | -50.9 | -54.9 |
+| 125 | -49.8 | -47.0 | -51.0 |
 
-The input IP3 is 2.33 V differential peak a tone at tt, 1.99 V at ss_cold and 2.55 V at ff_hot.
-At 50 mV the transistor filter reads -67.3, -64.7 and -68.7 dBc (section 4). From 100 kHz to 10 MHz
-the model's noise density is within 3.9 % of the transistors' at tt, 5.2 % at ss_cold and 3.3 %
-at ff_hot, the largest difference near 8 MHz.
+The input IP3 is 2.20 V differential peak a tone at tt, 1.88 V at ss_cold and 2.36 V at ff_hot
+(make model-records, 2026-12-26). At 50 mV the transistor filter reads -65.5, -62.5 and -66.6 dBc
+(section 4). From 100 kHz to 10 MHz the model's noise density is within 5.3 % of the
+transistors' at tt, 6.3 % at ss_cold and 4.8 % at ff_hot, the largest difference near 8 MHz.
+The model records were not run at ss_hot.
 
 ![Two-tone spectrum](twotone.png)
 
@@ -290,7 +310,7 @@ into build/layout). The input pair is interdigitated ABBA in pairs of fingers wi
 the degeneration units sit in one row on VTUNE with dummies at both ends. The CMFF replicas and
 the CMFB pairs are mirrored about the cell's axis, the output sources are matched halves, and
 guard rings and taps surround the devices. Ports are labelled on metal. gm_cell measures 296.9 x
-194.4 um (0.058 mm2) and gm_cell_in 287.8 x 197.1 um. Both cells are clean in Magic and KLayout DRC and match their
+194.5 um (0.058 mm2) and gm_cell_in 287.8 x 197.3 um. Both cells are clean in Magic and KLayout DRC and match their
 schematics in netgen LVS (`signoff run signoff/gm_cell.toml`).
 
 ![gm_cell layout](gm_cell_layout.png)
@@ -318,26 +338,26 @@ Icarus testbench and reset test find no failure and no unknown output (seq_tb, s
 
 ## 12. What was run, and what is open
 
-The figures of sections 4, 6, 7 and 10 come from `.ci/run` on a clean clone of 81fa0fc
-(2026-12-25), the circuits and benches of this landing. Sections 5 and 9 (`make model-records`)
-and section 8 (`make mc300`) were run on 2026-12-24 on earlier circuits and have not been rerun,
-and neither have the figures' plots, which show those earlier circuits. `make mc-cm` (section 8)
-ran on this landing's circuits.
-`signoff run --release` was not tried on this landing, and the crossings of the supply,
-temperature and process ranges (`make crossings`, `doc/design_review.rst`, section 2) were run on
-an earlier state of the cell. Noise is from .noise only, with the bias static.
+The figures of sections 4, 6, 7 and 10 come from `.ci/run` on a clean clone of b208e80
+(2026-12-26), the circuits and benches of this landing. Sections 5 and 9 (`make model-records`)
+ran on this landing's cells before MNX and MNY were widened, and the trim codes of section 5 at
+the crossings come from the trim bench alone. Section 8 (`make mc300` on 2026-12-24 and `make
+mc-cm` at code 16 on 2026-12-25) was run on earlier circuits and has not been rerun.
+`signoff run --release` was not tried on this landing, and `make crossings` (`doc/design_review.rst`,
+section 2) was run on an earlier state of the cell. Noise is from .noise only, with the bias static.
 
 These items stay open in `signoff/pending`.
 
 | item | state |
 |---|---|
-| current-source headroom | 0.86 at ff_hot, 1.7 V (the ITUNE mirror at code 29) and 1.39 at ss_cold, 1.7 V (MNY) against 1.4 |
-| mirror ratios | MNY 3.82 for 4 and the sources 1.209 for 1.25 at ss_cold, 1.7 V, against a 3 % budget |
+| current-source headroom | 0.86 at ff_hot, 1.7 V (the ITUNE mirror at code 29) against 1.4; met at ss_cold (1.61, MNY) |
+| mirror ratios | MNY 3.81 for 4 and the sources 1.209 for 1.25 at ss_cold, 1.7 V, against a 3 % budget |
 | output devices' share of the noise | 61 % of the noise power at tt against a budget of a third (the noise row is met) |
 | reference start-up budget | 0.48 us against 0.3 us (the row, 1 us, is met) |
 | bias settling budget | IB within 1 % at 0.655 us against 0.4 us at ss_cold (the wake-up row is met) |
 | sigma of IREF | 0.63 % against 0.6 % |
-| tuning step | about 2.4 % a code against 2.7 % |
-| the cell's layout | drawn at 57,720 um2 by a channel router; the compact, matched redraw is not done |
-| crossings | run before this landing's changes |
-| CI time | .ci/run on a clean clone of 81fa0fc took 68 min 18 s on 8 cores (spec rows 2935 s, faults 1114 s) against 20 minutes |
+| tuning step | 2.5 % a code at tt and 2.0 % at ss_hot against 2.7 % |
+| degeneration overdrive | 0.385 V at ss_cold's trimmed code against 0.4 V |
+| the cell's layout | drawn at 57,765 um2 by a channel router; the compact, matched redraw is not done |
+| crossings | `make crossings` run before this landing's changes; only the trim bench ran on these circuits |
+| CI time | .ci/run on a clean clone of b208e80 took 85 min 17 s and 471 CPU-minutes on 8 cores (spec rows 3240 s, faults 1830 s, four corners) against 20 minutes |
