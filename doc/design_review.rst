@@ -225,10 +225,10 @@ met only by chance or at one corner), low (a figure or a bench misleads).
      - A second fault, gm_cell's CMFB pairs and their replica drawn with 2 um fingers instead of 8, which halves the pairs' gm and keeps D balanced; two other candidates left node A over 10 mV from VCM (doc/failures.md, 58).
      - Scratch cmstep on the patched copy (extracted): cm_shift 5.19 / 4.39 / 5.75 mV/uA at tt / ss_cold / ff_hot, every node pair within 8.3 mV of VCM, so the figure is printed and above 3.4; faults check of the CI run: cm_shift 4.39 to 5.74 mV/uA over the three corners, all three above the row, so the fault is caught with a printed figure; the CMFB-removed fault still fails the row with no figure, and 6 of 6 faults are caught.
    * - R46
-     - ss devices, 85 C, 1.7 V, R and C high: 9.75 MHz at code 31.
+     - ss, 85 C, 1.7 V, R and C high: 9.75 MHz at code 31.
      - high
-     - Units 1.85 um wide; string 3.0 % a code under an unchanged code 29 (doc/failures.md, 61).
-     - ss_hot corner: code 28, 10.065 MHz.
+     - Units 1.85 um wide; steeper string below code 29 (doc/failures.md, 61).
+     - trim row, CI run of b208e80: ss_hot code 28, 10.065 MHz.
 
 2. Crossings
 ------------

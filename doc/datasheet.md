@@ -123,8 +123,8 @@ sequencer's logic. Noise is from .noise, so it is the noise of the filter with s
 | model deviation from the ideal Butterworth (dB) | 0.342 | 0.196 | 0.468 | 0.214 | 0.5 | M |
 
 The degeneration units are 1.85 um wide, so slow devices at 85 C reach 10 MHz at 1.7 V (section
-5). At ss_cold the trimmed code then runs 0.385 V of degeneration overdrive, under the 0.4 V that
-the design aims at, and the current sources' headroom misses its row at ff_hot, 1.7 V. Section 12
+5). At ss_cold the trimmed code then runs 0.385 V of degeneration overdrive (scratch operating
+point of the schematic cells), under the 0.4 V that the design aims at, and the current sources' headroom misses its row at ff_hot, 1.7 V. Section 12
 lists both as open. The mismatch rows run 30 fixed-seed samples at tt at the typical code 15.
 
 | parameter | value | limit | source |
@@ -146,11 +146,13 @@ sign-off run, tools/plots.tcl).*
 
 The code on TUNE4..TUNE0 selects a tap of the tuning string, whose overdrive rises 3.0 % a code.
 The cells' input gm compresses this, so each step moves the cutoff by 2.5 % at tt, 2.8 % at
-ss_cold, 3.0 % with fast devices cold and 2.0 % with slow devices hot (trim bench, the codes next
-to each trimmed code). The receiver's calibration chooses the code, and the sign-off's trim search
+ss_cold, 2.4 % at ff_hot, 3.0 % with fast devices cold and 2.0 % with slow devices hot, between
+each trimmed code and its neighbour (trim bench of the sign-off run of section 4, and of the
+crossing runs below for fast devices cold). The receiver's calibration chooses the code, and the sign-off's trim search
 takes the code whose cutoff lies nearest 10 MHz. The range is set by the two ends of the
 specification's ranges: fast devices at -40 C and 1.9 V with R and C low trim lowest, and slow
-devices at 85 C and 1.7 V with R and C high trim highest, with the ITUNE node 0.15 V under VDD.
+devices at 85 C and 1.7 V with R and C high trim highest, with the ITUNE node 0.15 V under VDD
+(scratch operating point of the schematic cells at code 28).
 
 The trimmed codes at the corners and at the crossings of the specification's ranges are given
 below (trim bench, extracted cells; the sign-off run of section 4 for its corners at both
