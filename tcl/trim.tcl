@@ -6,9 +6,20 @@ source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval ::trim {
     variable target 10e6
-    variable start  15
     variable step   0.026
     variable cache
+
+    # the typical corner's code, as the macro netlist holds it for the mismatch deck
+    proc typical_code {} {
+        set f [open [file join $::bench::root netlist mentune.spice]]
+        set text [read $f]
+        close $f
+        if {![regexp -line {^\.param mentune_tt_code = (\d+)$} $text -> code]} {
+            error "trim: netlist/mentune.spice sets no mentune_tt_code"
+        }
+        return $code
+    }
+    variable start [typical_code]
 }
 
 # AC response of the macro at CODE for each input CM offset in DCMS, over SWEEP (the arguments

@@ -145,9 +145,9 @@ plot [join $curves ", "], \
 
 set dir [file join $run im3 tt]
 lassign [meas::read_table [file join $dir im3.tran]] t v
-# the im3 bench's own window
-set t0 1.8e-6
-set t1 3.8e-6
+# the im3 bench's window: the last 2 us of its transient
+set t1 [lindex $t end]
+set t0 [expr {$t1 - 2e-6}]
 set freqs {}
 set amps {}
 for {set k 1} {$k <= 40} {incr k} {
