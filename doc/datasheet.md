@@ -148,8 +148,10 @@ The code on TUNE4..TUNE0 selects a tap of the tuning string, whose overdrive ris
 The cells' input gm compresses this, so each step moves the cutoff by 2.5 % at tt, 2.8 % at
 ss_cold, 2.4 % at ff_hot, 3.0 % with fast devices cold and 2.0 % with slow devices hot, between
 each trimmed code and its neighbour (trim bench of the sign-off run of section 4, and of the
-crossing runs below for fast devices cold). The receiver's calibration chooses the code, and the sign-off's trim search
-takes the code whose cutoff lies nearest 10 MHz. The range is set by the two ends of the
+crossing runs below for fast devices cold). The receiver's calibration chooses the code. A code
+holds the cutoff within 2 % only near the temperature and supply at which it was chosen, so the
+calibration is repeated when either changes. The sign-off's trim search takes the code whose cutoff
+lies nearest 10 MHz. The range is set by the two ends of the
 specification's ranges: fast devices at -40 C and 1.9 V with R and C low trim lowest, and slow
 devices at 85 C and 1.7 V with R and C high trim highest, with the ITUNE node 0.15 V under VDD
 (scratch operating point of the schematic cells at code 28).
