@@ -68,8 +68,8 @@ The sequencer `mentune_seq` (rtl/mentune_seq.sv) has these ports.
 
 ## 3. Operating conditions
 
-The macro is specified over the following conditions. Every figure in this datasheet comes from
-one of the three sign-off corners listed after the table.
+The macro is specified over the following conditions. The sign-off runs at the four corners
+listed after the table; section 5 also gives the trimmed codes at the crossings of these ranges.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -364,4 +364,4 @@ These items stay open in `signoff/pending`.
 | degeneration overdrive | 0.385 V at ss_cold's trimmed code against 0.4 V |
 | the cell's layout | drawn at 57,765 um2 by a channel router; the compact, matched redraw is not done |
 | crossings | `make crossings` run before this landing's changes; only the trim bench ran on these circuits |
-| CI time | .ci/run on a clean clone of b208e80 took 85 min 17 s and 471 CPU-minutes on 8 cores (spec rows 3240 s, faults 1830 s, four corners) against 20 minutes |
+| CI time | .ci/run on a clean clone of 1748db0 took 97 min 20 s and 554 CPU-minutes on 8 cores (spec rows 3851 s, faults 1921 s, four corners) against 20 minutes |
